@@ -1,0 +1,24 @@
+# =====================================================================
+# Makefile : builds netlists, logic and model inputs from source
+# =====================================================================
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all cells clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem wants its user folder and a memory undo stack when many start at once
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,175 @@
+# =====================================================================
+# ring_post.py : LSB, start-up, DNL and load shift from ring waves
+# =====================================================================
+"""Reads the ring bench's wave file and prints its figures.
+
+The ring's state is read from the sign of each buffer's differential
+output, b_p[i] - b_n[i], the way a bank samples it. A state change is a
+zero crossing of one of the nine differences, found by linear
+interpolation between simulation points.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+STAGES = 9
+STATES = 2 * STAGES
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise WaveError(f"{path}: no header line starting with 'time'")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] < 3:
+        raise WaveError(f"{path}: {data.shape} values do not match {len(header)} columns")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def crossings(time, signal, level=0.0):
+    """Times of every crossing of level, with the direction (+1 rising, -1 falling)."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def decode(bits):
+    """State 0..17 of a circular thermometer code (bit 0 first), or -1 if no valid state."""
+    ones = int(sum(bits))
+    if bits[0]:
+        state = ones
+        expected = [1] * ones + [0] * (STAGES - ones)
+    else:
+        state = 0 if ones == 0 else STATES - ones
+        expected = [0] * (STAGES - ones) + [1] * ones
+    return state if list(bits) == expected else -1
+
+
+def state_events(waves):
+    """Time-ordered list of (time, state) after every stage crossing."""
+    time = waves["time"]
+    differences = []
+    for stage in range(STAGES):
+        try:
+            differences.append(waves[f"v(b_p{stage})"] - waves[f"v(b_n{stage})"])
+        except KeyError as error:
+            raise WaveError(f"missing column {error}") from error
+    events = []
+    for stage, difference in enumerate(differences):
+        times, directions = crossings(time, difference)
+        events += [(t, stage, d) for t, d in zip(times, directions)]
+    events.sort()
+    bits = [1 if difference[0] > 0 else 0 for difference in differences]
+    result = []
+    for t, stage, direction in events:
+        bits[stage] = 1 if direction > 0 else 0
+        result.append((t, decode(bits)))
+    return result
+
+
+def startup(events, t_enable):
+    """Time from enable until the ring has stepped once through all 18 states in order,
+    never leaving that order to the end of the run."""
+    last_bad = -1
+    for index in range(1, len(events)):
+        previous, state = events[index - 1][1], events[index][1]
+        if state < 0 or previous < 0 or state != (previous + 1) % STATES:
+            last_bad = index
+    first_good = last_bad + 1
+    if len(events) - first_good < 3 * STATES:
+        raise WaveError("the ring is not in its fundamental mode for three periods at the end of the run")
+    return events[first_good + STATES][0] - t_enable
+
+
+def periods(events, start, stop):
+    """Period from entries into state 0 between start and stop."""
+    entries = [t for t, state in events if state == 0 and start <= t <= stop]
+    if len(entries) < 3:
+        raise WaveError(f"fewer than three periods between {start} and {stop}")
+    return np.diff(entries)
+
+
+def state_widths(events, start, stop):
+    """Mean time spent in each state over whole periods between start and stop."""
+    sums = np.zeros(STATES)
+    counts = np.zeros(STATES)
+    window = [(t, s) for t, s in events if start <= t <= stop]
+    for (t0, state), (t1, _) in zip(window[:-1], window[1:]):
+        if state >= 0:
+            sums[state] += t1 - t0
+            counts[state] += 1
+    if counts.min() < 2:
+        raise WaveError("some state was visited fewer than twice in the DNL window")
+    return sums / counts
+
+
+def enable_time(waves):
+    enable = waves.get("v(en)")
+    if enable is None:
+        raise WaveError("missing column v(en)")
+    times, directions = crossings(waves["time"], enable, 0.5 * enable.max())
+    rising = times[directions > 0]
+    if len(rising) == 0:
+        raise WaveError("enable never rises")
+    return rising[0]
+
+
+def figures(waves, settle_ns, held_ns):
+    events = state_events(waves)
+    t_enable = enable_time(waves)
+    t_end = waves["time"][-1]
+    steady = t_enable + settle_ns * 1e-9
+    result = {"startup_ns": startup(events, t_enable) * 1e9}
+
+    stop = t_enable + held_ns * 1e-9 if held_ns else t_end
+    open_periods = periods(events, steady, stop)
+    period = open_periods.mean()
+    result["lsb_ps"] = period / STATES * 1e12
+    widths = state_widths(events, steady, stop)
+    result["dnl_max_lsb"] = float(np.max(np.abs(widths / (period / STATES) - 1.0)))
+    if held_ns:
+        held = periods(events, stop + 1e-9, t_end).mean()
+        result["held_shift_ppm"] = (held - period) / period * 1e6
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waves", help="wrdata file with time, v(en), v(b_p0..8), v(b_n0..8)")
+    parser.add_argument("--settle-ns", type=float, default=5.0,
+                        help="steady state starts this long after enable")
+    parser.add_argument("--held-ns", type=float, default=0.0,
+                        help="a bank closes this long after enable (0: never)")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
+    try:
+        result = figures(read_waves(path), args.settle_ns, args.held_ns)
+    except WaveError as error:
+        print(f"ring_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
