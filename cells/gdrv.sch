@@ -10,6 +10,7 @@ E {}
 C {ipin.sym} -40 -300 0 0 {name=p1 lab=in}
 C {ipin.sym} -40 -270 0 0 {name=p2 lab=ctl}
 C {opin.sym} -40 -240 0 0 {name=p3 lab=g}
+C {ipin.sym} -40 -225 0 0 {name=p6 lab=pd}
 C {iopin.sym} -40 -210 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -40 -180 0 0 {name=p5 lab=vss}
 T {output g = nor(in, sb)} 200 -620 0 0 0.3 0.3 {}
@@ -126,3 +127,9 @@ C {lab_pin.sym} 2200 190 0 1 {name=l78 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2200 340 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 2200 310 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 2200 370 0 1 {name=l80 lab=vss}
+T {power-down closes the bank: a defined state with no static current, where in and ctl are both low and the state element would otherwise hold any level} 1000 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 660 0 0 {name=l90 lab=pd}
+C {lab_pin.sym} 1020 630 0 0 {name=l91 lab=s}
+C {lab_pin.sym} 1020 690 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vss}

@@ -59,8 +59,8 @@ xcbh    hitr hitc vdda vss clkbuf
 xcbr    refr rclk vdda vss clkbuf
 xlia    opena ctla vdda vss logicin
 xlib    openb ctlb vdda vss logicin
-xgda    hitr ctla ga vdda vss gdrv
-xgdb    refr ctlb gb vdda vss gdrv
+xgda    hitr ctla ga pd vdda vss gdrv
+xgdb    refr ctlb gb pd vdda vss gdrv
 
 * ---------------------------------------------------------------------
 * bank A

@@ -1,0 +1,70 @@
+* tdc bench: whole converter stamping hits in two wakes
+*
+* Edges of REFCLK cross half supply at 1.325 + 4m ns. Hits are placed at
+* offsets from those edges that step across two reference periods, two
+* of them within about one LSB of an edge. Misses: a 1 ns HIT pulse
+* before READY in each wake and one in the dead time of the first; HIT
+* is already high when EN rises for the second wake and must give nothing.
+
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+vgnd VSS 0 0
+
+* ---------------------------------------------------------------------
+* pins through 50 ohm, 50 ps edges
+* ---------------------------------------------------------------------
+vref refclk_src 0 pulse(0 {vdd} 1.3n 50p 50p 1.95n 4n)
+rref refclk_src refclk 50
+cref refclk 0 2f
+ven en_src 0 pwl(0 0 3.1n 0 3.15n {vdd} 270.0n {vdd} 270.05n 0 303.7n 0 303.75n {vdd})
+ren en_src en 50
+cen en 0 2f
+vhit hit_src 0 pwl(0 0
++ 8.0n 0 8.05n {vdd} 9.0n {vdd} 9.05n 0
++ 22.4n 0 22.45n {vdd} 24.4n {vdd} 24.45n 0
++ 73.312n 0 73.362n {vdd} 75.4n {vdd} 75.45n 0
++ 93.0n 0 93.05n {vdd} 94.0n {vdd} 94.05n 0
++ 123.35n 0 123.4n {vdd} 125.4n {vdd} 125.45n 0
++ 177.28n 0 177.33n {vdd} 179.3n {vdd} 179.35n 0
++ 301.0n 0 301.05n {vdd} 305.0n {vdd} 305.05n 0
++ 309.0n 0 309.05n {vdd} 310.0n {vdd} 310.05n 0
++ 321.85n 0 321.9n {vdd} 323.9n {vdd} 323.95n 0
++ 374.9n 0 374.95n {vdd} 376.9n {vdd} 376.95n 0
++ 428.0n 0 428.05n {vdd} 430.0n {vdd} 430.05n 0
++ 480.65n 0 480.7n {vdd} 482.7n {vdd} 482.75n 0)
+rhit hit_src hit 50
+chit hit 0 2f
+
+xdut en hit refclk ts_valid
++ ts_offset0 ts_offset1 ts_offset2 ts_offset3 ts_offset4 ts_offset5 ts_offset6
++ ts_offset7 ts_offset8 ts_offset9 ts_offset10 ts_offset11 ts_offset12 ts_offset13
++ cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15
++ ready miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 VDDA VDDD VSS birch_tick
+
+.include $ROOT/spice/ring.sp
+.include $ROOT/spice/prescaler.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/birch_tick.sp
+.model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
+
+.tran 50p 570n
+.control
+run
+meas tran ianalog avg i(vdda) from=20n to=250n
+let analog_mw = -ianalog*v(vdda)[0]*1e3
+print analog_mw
+set wr_singlescale
+set wr_vecnames
+wrdata tdc_wave.txt v(en) v(hit) v(refclk) v(ts_valid) v(ready)
++ v(ts_offset0) v(ts_offset1) v(ts_offset2) v(ts_offset3) v(ts_offset4) v(ts_offset5) v(ts_offset6)
++ v(ts_offset7) v(ts_offset8) v(ts_offset9) v(ts_offset10) v(ts_offset11) v(ts_offset12) v(ts_offset13)
++ v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7)
++ v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15)
++ v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7)
++ v(xdut.ga) v(xdut.gb)
++ v(xdut.xcore.b_p0) v(xdut.xcore.b_p1) v(xdut.xcore.b_p2) v(xdut.xcore.b_p3) v(xdut.xcore.b_p4)
++ v(xdut.xcore.b_p5) v(xdut.xcore.b_p6) v(xdut.xcore.b_p7) v(xdut.xcore.b_p8)
++ v(xdut.xcore.b_n0) v(xdut.xcore.b_n1) v(xdut.xcore.b_n2) v(xdut.xcore.b_n3) v(xdut.xcore.b_n4)
++ v(xdut.xcore.b_n5) v(xdut.xcore.b_n6) v(xdut.xcore.b_n7) v(xdut.xcore.b_n8)
+.endc
+.end
