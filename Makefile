@@ -6,9 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells clean
+.PHONY: all cells test clean
 
-all: cells
+all: cells logic synth
+
+include rtl/logic.mk
 
 cells: $(NETLISTS)
 
@@ -19,6 +21,11 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the README's test command
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) logic-test
 
 clean:
 	rm -rf build

@@ -1,18 +1,40 @@
-* ring bench: ring with its loads, woken after 10 us asleep
-vdd vdda 0 {vdd}
+* ring bench: the core woken after 10 us asleep, both banks open
+*
+* The whole core loads the ring: its taps, both banks and the prescaler.
+* Both banks are opened 3 ns after enable; bank A closes on a HIT edge
+* 18 ns after enable, so the ring's period is seen with a bank open and
+* held. REFCLK stays low, so bank B stays open.
+
+vdda vdda 0 {vdd}
 vgnd vss 0 0
-ven en_pin 0 pwl(0 0 10u 0 10.00005u {vdd})
-ren en_pin en 50
-xring b_p0 b_p1 b_p2 b_p3 b_p4 b_p5 b_p6 b_p7 b_p8 b_n0 b_n1 b_n2 b_n3 b_n4 b_n5 b_n6 b_n7 b_n8 pd rst rstb vdda vss ring
+ven en_src 0 pwl(0 0 10u 0 10.00005u {vdd})
+ren en_src en 50
+cen en 0 2f
+vhit hit_src 0 pwl(0 0 10.018u 0 10.01805u {vdd})
+rhit hit_src hit 50
+chit hit 0 2f
+vref refclk 0 0
+vopen open 0 pwl(0 0 10.003u 0 10.00305u {vdd} 10.006u {vdd} 10.00605u 0)
+
+xcore en hit refclk open open
++ rclk lrst_n hitc ga gb div
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 ja0 ja1 ja2 ja3 ja4 ja5 ja6 ja7
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 jb0 jb1 jb2 jb3 jb4 jb5 jb6 jb7
++ vdda vss core
+
 .include $ROOT/spice/ring.sp
-epd pd 0 vol='vdd - v(en)'
-vrst rst 0 pwl(0 {vdd} 10.0004u {vdd} 10.00045u 0)
-vrstb rstb 0 pwl(0 0 10.0004u 0 10.00045u {vdd})
-.tran 2n 10.03u
+.include $ROOT/spice/prescaler.sp
+.include $ROOT/spice/core.sp
+
+.tran 2n 10.034u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ring_wave.txt v(en) v(b_p0) v(b_p1) v(b_p2) v(b_p3) v(b_p4) v(b_p5) v(b_p6) v(b_p7) v(b_p8) v(b_n0) v(b_n1) v(b_n2) v(b_n3) v(b_n4) v(b_n5) v(b_n6) v(b_n7) v(b_n8)
+wrdata ring_wave.txt v(en)
++ v(xcore.b_p0) v(xcore.b_p1) v(xcore.b_p2) v(xcore.b_p3) v(xcore.b_p4)
++ v(xcore.b_p5) v(xcore.b_p6) v(xcore.b_p7) v(xcore.b_p8)
++ v(xcore.b_n0) v(xcore.b_n1) v(xcore.b_n2) v(xcore.b_n3) v(xcore.b_n4)
++ v(xcore.b_n5) v(xcore.b_n6) v(xcore.b_n7) v(xcore.b_n8)
 .endc
 .end

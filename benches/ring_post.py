@@ -39,7 +39,11 @@ def read_waves(path):
         raise WaveError(f"{path}: unparsed line: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] < 3:
         raise WaveError(f"{path}: {data.shape} values do not match {len(header)} columns")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+    waves = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    for name in list(waves):
+        if name.startswith("v(") and "." in name:
+            waves.setdefault("v(" + name[2:].rsplit(".", 1)[1], waves[name])
+    return waves
 
 
 def crossings(time, signal, level=0.0):

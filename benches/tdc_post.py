@@ -31,14 +31,6 @@ CAL_BITS = 16
 MISS_BITS = 8
 
 
-def short_names(waves):
-    """Also file each inner node under its last name: v(xdut.xcore.b_p0) as v(b_p0)."""
-    for name in list(waves):
-        if name.startswith("v(") and "." in name:
-            waves.setdefault("v(" + name[2:].rsplit(".", 1)[1], waves[name])
-    return waves
-
-
 def misses_counted(waves, level):
     """MISS is cleared by every sleep: add its value at the end of each wake."""
     ends = list(edges(waves, "v(en)", -1, level) - 1e-9) + [waves["time"][-1]]
@@ -143,7 +135,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
     try:
-        waves = short_names(read_waves(path))
+        waves = read_waves(path)
         vdd = float(np.max(waves["v(refclk)"])) if "v(refclk)" in waves else 0.0
         if vdd <= 0.0:
             raise WaveError("no reference clock column")

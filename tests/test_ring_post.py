@@ -109,3 +109,9 @@ def test_missing_file_fails():
 
 def test_garbled_file_fails():
     assert ring_post.main([os.path.join(CASES, "garbled_wave.txt")]) == 1
+
+
+def test_inner_nodes_get_their_short_names(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(xdut.xcore.b_p0)\n0 1\n1e-12 1\n2e-12 1\n")
+    assert "v(b_p0)" in ring_post.read_waves(str(path))

@@ -105,8 +105,3 @@ def test_misses_of_each_wake_are_added():
     for bit in range(8):
         waves[f"v(miss{bit})"] = np.where(early, VDD * ((3 >> bit) & 1), waves[f"v(miss{bit})"])
     assert tdc_post.misses_counted(waves, VDD / 2) == 5
-
-
-def test_inner_nodes_get_their_short_names():
-    waves = tdc_post.short_names({"time": np.zeros(3), "v(xdut.xcore.b_p0)": np.ones(3)})
-    assert "v(b_p0)" in waves

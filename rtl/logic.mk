@@ -1,0 +1,75 @@
+# =====================================================================
+# logic.mk : conversion logic build, synthesis and testbenches
+# =====================================================================
+# Included from the top Makefile; paths are from the project root.
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+YOSYS    ?= yosys
+
+LOGIC_RTL   := rtl/conv_ctrl.sv
+LOGIC_COSIM := rtl/conv_ctrl_cosim.sv
+LOGIC_BENCH := tests/logic/core_model.sv tests/logic/tb_conv_ctrl.sv
+LOGIC_RESET := tests/logic/tb_reset.sv
+
+LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+               $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+
+.PHONY: logic synth logic-test logic-test-netlist
+
+# ---------------------------------------------------------------------
+# d_cosim image (Icarus); +vcd in sim_args dumps conv_ctrl.vcd
+# ---------------------------------------------------------------------
+
+logic: build/rtl/conv_ctrl.vvp
+
+build/rtl/conv_ctrl.vvp: $(LOGIC_RTL) $(LOGIC_COSIM)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s conv_ctrl_cosim $^
+
+# ---------------------------------------------------------------------
+# Gates on sg13g2_stdcell, typical Liberty
+# ---------------------------------------------------------------------
+
+synth: build/logic/conv_ctrl.syn.v
+
+build/logic/conv_ctrl.syn.v: $(LOGIC_RTL) flow/synth.tcl
+	@mkdir -p $(@D)
+	$(YOSYS) -q -l build/logic/synth.log -c flow/synth.tcl
+
+# ---------------------------------------------------------------------
+# Testbenches: failures and checks, then reset_unknowns
+# ---------------------------------------------------------------------
+
+logic-test: build/logic/tb_conv_ctrl.vvp build/logic/tb_reset.vvp
+	$(VVP) -n build/logic/tb_conv_ctrl.vvp > build/logic/tb_conv_ctrl.log
+	$(VVP) -n build/logic/tb_reset.vvp > build/logic/tb_reset.log
+	@grep -h -E '^[a-z_]+ = ' build/logic/tb_conv_ctrl.log build/logic/tb_reset.log
+	@grep -q '^failures = 0$$' build/logic/tb_conv_ctrl.log
+	@grep -q '^reset_unknowns = 0$$' build/logic/tb_reset.log
+
+build/logic/tb_conv_ctrl.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s tb_conv_ctrl $^
+
+build/logic/tb_reset.vvp: $(LOGIC_RTL) $(LOGIC_RESET)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s tb_reset $^
+
+# ---------------------------------------------------------------------
+# The same testbenches on the synthesised netlist (kit cell models)
+# ---------------------------------------------------------------------
+
+logic-test-netlist: build/logic/tb_conv_ctrl_gates.vvp build/logic/tb_reset_gates.vvp
+	$(VVP) -n build/logic/tb_conv_ctrl_gates.vvp +netlist > build/logic/tb_conv_ctrl_gates.log
+	$(VVP) -n build/logic/tb_reset_gates.vvp > build/logic/tb_reset_gates.log
+	@grep -h -E '^[a-z_]+ = ' build/logic/tb_conv_ctrl_gates.log build/logic/tb_reset_gates.log
+	@grep -q '^failures = 0$$' build/logic/tb_conv_ctrl_gates.log
+	@grep -q '^reset_unknowns = 0$$' build/logic/tb_reset_gates.log
+
+# Icarus warns at every specify block of the cell models: kept in a log
+build/logic/tb_conv_ctrl_gates.vvp: build/logic/conv_ctrl.syn.v $(LOGIC_BENCH)
+	$(IVERILOG) -g2012 -o $@ -s tb_conv_ctrl $< $(LOGIC_CELLS) $(LOGIC_BENCH) 2> $@.log || { cat $@.log; exit 1; }
+
+build/logic/tb_reset_gates.vvp: build/logic/conv_ctrl.syn.v $(LOGIC_RESET)
+	$(IVERILOG) -g2012 -o $@ -s tb_reset $< $(LOGIC_CELLS) $(LOGIC_RESET) 2> $@.log || { cat $@.log; exit 1; }
