@@ -343,16 +343,22 @@ def input_waves(vcd, scope, bits, start, stop):
     return waves
 
 
-def replay_bench(top, ports, waves, length, timescale, dump):
+def replay_bench(top, ports, waves, length, timescale, dump, skip=0):
     unit = next(f"{scale}{name}" for name, value in TIME_UNITS.items()
                 for scale in (1, 10, 100) if math.isclose(scale * value, timescale))
     lines = [f"`timescale {unit} / {unit}", "module logic_power_replay;"]
     for name, msb, lsb in ports:
         lines.append(f"  reg {'' if msb is None else f'[{msb}:{lsb}] '}{name};")
     lines.append(f"  {top} dut ({', '.join(f'.{name}({name})' for name, _, _ in ports)});")
+    # the netlist runs from the VCD's start, so its registers leave reset
+    # as in the run, and only the window is dumped
     lines.append("  initial begin")
     lines.append(f'    $dumpfile("{dump}");')
+    if skip > 0:
+        lines.append(f"    #{skip};")
     lines.append("    $dumpvars(0, dut);")
+    lines.append("  end")
+    lines.append("  initial begin")
     events = {}
     for bit, wave in waves.items():
         for time, level in wave:
@@ -364,15 +370,16 @@ def replay_bench(top, ports, waves, length, timescale, dump):
             now = time
         for bit, level in events[time]:
             lines.append(f"    {bit} = 1'b{level};")
-    lines.append(f"    #{max(length - now, 1)};")
+    lines.append(f"    #{max(skip + length - now, 1)};")
     lines.append("    $finish;")
     lines.append("  end")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def rising_count(wave):
-    return sum(1 for (_, before), (_, after) in zip(wave, wave[1:]) if before == "0" and after == "1")
+def rising_count(wave, start=0, stop=None):
+    return sum(1 for (_, before), (time, after) in zip(wave, wave[1:])
+               if before == "0" and after == "1" and time >= start and (stop is None or time <= stop))
 
 
 # ---------------------------------------------------------------------
@@ -406,6 +413,8 @@ def main():
     parser = argparse.ArgumentParser(description="Liberty power of the synthesised conversion logic")
     parser.add_argument("vcd")
     parser.add_argument("duration_ns", type=float)
+    parser.add_argument("--skip-ns", type=float, default=0.0,
+                        help="replayed but left out of the figure, from the VCD's start")
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build/logic/conv_ctrl.syn.v"))
     parser.add_argument("--top", default="conv_ctrl")
     parser.add_argument("--scope", default=None)
@@ -415,6 +424,8 @@ def main():
     try:
         if not (args.duration_ns > 0.0 and math.isfinite(args.duration_ns)):
             raise PowerError("duration must be positive")
+        if not (args.skip_ns >= 0.0 and math.isfinite(args.skip_ns)):
+            raise PowerError("skip must not be negative")
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
             raise PowerError("PDK_ROOT is not set")
@@ -430,17 +441,19 @@ def main():
         scope = find_scope(vcd, bits, args.scope)
         start = vcd.first_time
         length = round(args.duration_ns * 1e-9 / vcd.timescale)
+        skip = round(args.skip_ns * 1e-9 / vcd.timescale)
         if length < 1:
             raise PowerError("duration shorter than the VCD's time unit")
-        waves = input_waves(vcd, scope, bits, start, start + length)
+        waves = input_waves(vcd, scope, bits, start, start + skip + length)
 
         # Clocks as in the run (mean period over the window), created virtual:
         # OpenSTA gives any pin of a real clock's network that clock's full
         # rate, gated or not, where the replay has every pin's own activity
         clocks = []
         for name in args.clocks.split(","):
-            if name in waves and rising_count(waves[name]) >= 2:
-                period = args.duration_ns / rising_count(waves[name])
+            edges = rising_count(waves[name], skip, skip + length) if name in waves else 0
+            if edges >= 2:
+                period = args.duration_ns / edges
                 clocks.append(f"create_clock -name {name} -period {period:.6f}")
         if not clocks:
             clocks.append("create_clock -name idle -period 4.0")
@@ -450,7 +463,7 @@ def main():
             dump = os.path.join(folder, "replay.vcd")
             image = os.path.join(folder, "replay.vvp")
             with open(bench, "w") as handle:
-                handle.write(replay_bench(args.top, ports, waves, length, vcd.timescale, dump))
+                handle.write(replay_bench(args.top, ports, waves, length, vcd.timescale, dump, skip))
             run(["iverilog", "-g2012", "-o", image, "-s", "logic_power_replay",
                  os.path.abspath(args.netlist), *models, bench])
             run(["vvp", "-n", image], timeout=3600)

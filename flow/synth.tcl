@@ -17,6 +17,10 @@ yosys read_verilog -sv rtl/conv_ctrl.sv
 yosys hierarchy -check -top conv_ctrl
 yosys proc
 yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr
+
+# flatten leaves the kept cells (bank hold gates, clock gates) whole until
+# they are mapped, so that no optimisation moves a bank input or a clock
+# past them
 yosys flatten
 
 # ---------------------------------------------------------------------
@@ -37,6 +41,10 @@ yosys opt_merge
 
 yosys dfflibmap -liberty $liberty
 yosys abc -liberty $liberty -D 4000
+
+# the kept cells are mapped: one flat netlist
+yosys setattr -mod -unset keep_hierarchy
+yosys flatten
 yosys opt_clean
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys setundef -zero
@@ -44,6 +52,8 @@ yosys opt_clean -purge
 
 yosys check -assert
 yosys select -assert-none t:\$_DLATCH_*
+# none of the kit's dont_use cells
+yosys select -assert-none t:sg13g2_lgcp_1 t:sg13g2_slgcp_1 t:sg13g2_sdfbbp_1 t:sg13g2_sighold
 yosys stat -liberty $liberty
 
 file mkdir [file dirname $netlist]

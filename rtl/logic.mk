@@ -6,16 +6,21 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
+PYTHON   ?= python3
 
 LOGIC_RTL   := rtl/conv_ctrl.sv
 LOGIC_COSIM := rtl/conv_ctrl_cosim.sv
 LOGIC_BENCH := tests/logic/core_model.sv tests/logic/tb_conv_ctrl.sv
 LOGIC_RESET := tests/logic/tb_reset.sv
+LOGIC_POWER := tests/logic/core_model.sv tests/logic/tb_power.sv
+
+# hits per microsecond of the power runs
+LOGIC_POWER_RATES := 0 5 15
 
 LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
-.PHONY: logic synth logic-test logic-test-netlist
+.PHONY: logic synth logic-test logic-test-netlist logic-power
 
 # ---------------------------------------------------------------------
 # d_cosim image (Icarus); +vcd in sim_args dumps conv_ctrl.vcd
@@ -73,3 +78,24 @@ build/logic/tb_conv_ctrl_gates.vvp: build/logic/conv_ctrl.syn.v $(LOGIC_BENCH)
 
 build/logic/tb_reset_gates.vvp: build/logic/conv_ctrl.syn.v $(LOGIC_RESET)
 	$(IVERILOG) -g2012 -o $@ -s tb_reset $< $(LOGIC_CELLS) $(LOGIC_RESET) 2> $@.log || { cat $@.log; exit 1; }
+
+# ---------------------------------------------------------------------
+# Liberty power of the netlist at steady hit rates, banks transparent
+# ---------------------------------------------------------------------
+
+logic-power: $(foreach rate,$(LOGIC_POWER_RATES),build/logic/power_$(rate).txt)
+	@cat $^
+
+build/logic/tb_power.vvp: $(LOGIC_RTL) $(LOGIC_POWER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s tb_power $^
+
+# the run dumps from time zero; the figure covers its window only
+build/logic/power_%.txt: build/logic/tb_power.vvp build/logic/conv_ctrl.syn.v flow/logic_power.py flow/logic_power.tcl
+	$(VVP) -n build/logic/tb_power.vvp +rate=$* +vcd=build/logic/power_$*.vcd > build/logic/power_$*.log
+	@grep -q '^miss = 0$$' build/logic/power_$*.log || { echo "power run at $* hits/us missed hits"; exit 1; }
+	$(PYTHON) flow/logic_power.py build/logic/power_$*.vcd \
+	  $$(sed -n 's/^window_ns = //p' build/logic/power_$*.log) \
+	  --skip-ns $$(sed -n 's/^skip_ns = //p' build/logic/power_$*.log) > build/logic/power_$*.out
+	@sed -n 's/^logic_mw = /logic_mw_$*_per_us = /p' build/logic/power_$*.out > $@
+	@test -s $@

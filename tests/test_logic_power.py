@@ -34,10 +34,11 @@ FLOPS = 8
 # Running the script
 # ---------------------------------------------------------------------
 
-def run(vcd, duration_ns, netlist=NETLIST):
+def run(vcd, duration_ns, netlist=NETLIST, skip_ns=None):
+    extra = [] if skip_ns is None else ["--skip-ns", str(skip_ns)]
     return subprocess.run(
         [sys.executable, SCRIPT, vcd, str(duration_ns), "--netlist", netlist,
-         "--top", "flops8", "--clocks", "clk"],
+         "--top", "flops8", "--clocks", "clk", *extra],
         capture_output=True, text=True, timeout=600)
 
 
@@ -86,6 +87,26 @@ def test_power_averages_over_the_given_duration():
     assert math.isclose(leak_long, leak_short, rel_tol=0.05)
 
 
+def test_skipped_time_is_replayed_but_not_counted():
+    # 21 ns skipped, then 20 ns holding the rising edges at 23, 27, 31, 35
+    # and 39 ns: five cycles
+    power, leak = figures(run(VCD_4NS, 20, skip_ns=21))
+    assert 0.85 < power / expected_mw(5, 20) < 1.15
+    assert 0.85 < leak / expected_leak_ua() < 1.15
+
+
+def test_window_after_the_clock_stops_is_leakage_only():
+    # the clock's last edge is at 41 ns; 20 ns from 42 ns hold none
+    power, leak = figures(run(VCD_4NS, 20, skip_ns=42))
+    assert power < 0.01 * expected_mw(5, 20)
+    assert 0.85 < leak / expected_leak_ua() < 1.15
+
+
+def test_skip_at_twice_the_clock_rate():
+    power, _ = figures(run(VCD_2NS, 20, skip_ns=21))
+    assert 0.85 < power / expected_mw(10, 20) < 1.15
+
+
 # ---------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------
@@ -100,6 +121,10 @@ def test_missing_netlist(tmp_path):
 
 def test_zero_duration():
     assert_no_figure(run(VCD_4NS, 0))
+
+
+def test_negative_skip():
+    assert_no_figure(run(VCD_4NS, 20, skip_ns=-1))
 
 
 def _good_text():

@@ -32,12 +32,14 @@ module core_model (
   real    div_delay   = 80.0;    // jp[3] change to div at the logic
   real    rx_delay    = 100.0;   // pin to receiver output
   real    clk_delay   = 150.0;   // receiver to rclk and hitc (clkbuf)
+  real    hit_skew    = 0.0;     // hitc against rclk, above -clk_delay
   real    gate_delay  = 120.0;   // receiver to bank gate (gdrv)
   real    open_delay  = 150.0;   // opena/openb to bank gate (logicin, gdrv)
   real    q_delay     = 40.0;    // gate closing to latch outputs settled
   real    ring_delay  = 500.0;   // EN to ring release
   real    lrst_delay  = 900.0;   // EN to lrst_n
   real    bubble_rate = 0.25;    // share of samples with one bubble at the code's edge
+  logic   transparent = 1'b0;    // open banks follow the ring, else read x
   integer seed        = 1;
 
   real    ring_start;            // ring release time
@@ -129,7 +131,7 @@ module core_model (
   end
 
   always @(ref_rx) rclk <= #(clk_delay) ref_rx;
-  always @(hit_rx) hitc <= #(clk_delay) hit_rx;
+  always @(hit_rx) hitc <= #(clk_delay + hit_skew) hit_rx;
 
   // -------------------------------------------------------------------
   // Wake: ring release, prescaler and div
@@ -233,15 +235,41 @@ module core_model (
     jb = '0;
   end
 
-  always @(posedge ga) begin
-    qa = 'x;
-    ja = 'x;
-  end
+  // An open bank follows the ring state by state, as its latches do
+  function automatic logic [16:0] ring_word(input real t);
+    real p;
+    p = psi(t);
+    ring_word = {johnson(jl_count(p)), johnson(jp_count(p)), code(floor_int(p) % 18, 1'b0)};
+  endfunction
 
-  always @(posedge gb) begin
-    qb = 'x;
-    jb = 'x;
-  end
+  function automatic real next_state_time(input real t);
+    if (t < ring_start) next_state_time = t + lsb;
+    else                next_state_time = ring_start + ($itor(floor_int(psi(t))) + 1.0 - phase_start) * lsb;
+  endfunction
+
+  always @(posedge ga)
+    if (!transparent) begin
+      qa = 'x;
+      ja = 'x;
+    end else begin : follow_a
+      #(q_delay);
+      while (ga === 1'b1) begin
+        {ja, qa} = ring_word($realtime - q_delay);
+        #(next_state_time($realtime - q_delay) + q_delay - $realtime + 0.001);
+      end
+    end
+
+  always @(posedge gb)
+    if (!transparent) begin
+      qb = 'x;
+      jb = 'x;
+    end else begin : follow_b
+      #(q_delay);
+      while (gb === 1'b1) begin
+        {jb, qb} = ring_word($realtime - q_delay);
+        #(next_state_time($realtime - q_delay) + q_delay - $realtime + 0.001);
+      end
+    end
 
   always @(negedge ga) begin : hold_a
     logic [16:0] s;

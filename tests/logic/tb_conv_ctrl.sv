@@ -226,21 +226,27 @@ module tb_conv_ctrl;
     repeat (n) @(posedge rclk);
   endtask
 
-  // Move the coarse count to a few div periods before its wrap
-  logic [7:0] wrap_rise;
-  logic [7:0] wrap_gray;
+  // Move the coarse count to a few div periods before its wrap, while div
+  // is high and the counter's clock enables have settled
+  localparam integer COUNT_BITS = 5;
+
+  logic [COUNT_BITS-1:0] wrap_gray;
 
   task automatic near_wrap(input integer periods_left);
+    integer rise;
+    integer target;
     // a netlist has no counter variables to move
     if ($test$plusargs("netlist")) return;
-    @(negedge div);
+    @(posedge div);
     #(10.0);
     // an even shift keeps C's low bit, and so its relation to the copy
     wrap_gray = dut.count_gray;
-    for (int i = 0; i < 8; i++)
-      wrap_rise[i] = ^(wrap_gray >> i);
-    wrap_rise = wrap_rise + {7'((8'(256 - periods_left) - wrap_rise) >> 1), 1'b0};
-    wrap_gray = wrap_rise ^ (wrap_rise >> 1);
+    rise      = 0;
+    for (int i = 0; i < COUNT_BITS; i++)
+      rise = rise + ((^(wrap_gray >> i)) << i);
+    target    = (1 << COUNT_BITS) - periods_left;
+    rise      = (rise + ((target - rise + (1 << COUNT_BITS)) % (1 << COUNT_BITS) & ~1)) % (1 << COUNT_BITS);
+    wrap_gray = COUNT_BITS'(rise ^ (rise >> 1));
     force dut.count_gray = wrap_gray;
     #(1.0);
     release dut.count_gray;
@@ -254,13 +260,18 @@ module tb_conv_ctrl;
   // near both ends of each state; specials: hits near reference edges,
   // F = 0/9, Johnson and counter changes; wake_cases: HIT high at EN (else
   // a pulse before READY); dead_cases: pulses in the dead time and at
-  // re-arm, and a hit 12 periods after a stamp
+  // re-arm, and a hit 12 periods after a stamp; clk_delay moves rclk and
+  // hitc against the bank gates, hit_skew hitc against rclk; stamped 0
+  // for a ring outside the logic's range, whose sweep hits are all dropped
   task automatic run_wake(
     input string  name,
     input real    lsb,
     input real    lambda,
     input real    jskew,
     input real    div_delay,
+    input real    clk_delay,
+    input real    hit_skew,
+    input integer stamped,
     input integer sweep,
     input integer every_state,
     input logic   specials,
@@ -288,6 +299,8 @@ module tb_conv_ctrl;
     core.lambda    = lambda;
     core.jskew     = jskew;
     core.div_delay = div_delay;
+    core.clk_delay = clk_delay;
+    core.hit_skew  = hit_skew;
     core.seed      = seed + 11;
 
     // every third wake releases lrst_n after the first div edge, so the
@@ -325,7 +338,7 @@ module tb_conv_ctrl;
     // hits stepped across two reference periods, 20 cycles apart
     for (int i = 0; i < sweep; i++) begin
       t = t0 + 2.0 * T_REF * $itor(i) / $itor(sweep) + $itor(draw(1000)) / 1000.0 * 37.0;
-      hit_pulse(t, 2000.0, 1);
+      hit_pulse(t, 2000.0, stamped);
       t0 = next_edge($realtime) + 19.0 * T_REF;
     end
 
@@ -443,18 +456,38 @@ module tb_conv_ctrl;
     foreach (lsbs[i])
       foreach (lambdas[j])
         run_wake($sformatf("lsb%0d_lambda%0d", $rtoi(lsbs[i]), $rtoi(10.0 * lambdas[j])),
-                 lsbs[i], lambdas[j], $itor(draw(3) - 1) * 0.9, 60.0 + $itor(draw(80)),
-                 40, 0, 1'b1, 1'((i + j) % 2), 1'b1, 1'(j == 1));
+                 lsbs[i], lambdas[j], $itor(draw(3) - 1) * 0.9, 60.0 + $itor(draw(80)), 150.0, 0.0,
+                 1, 40, 0, 1'b1, 1'((i + j) % 2), 1'b1, 1'(j == 1));
 
     // jlatch capture offset from -4 to +4 states, two hits in every state
     for (int offset = -4; offset <= 4; offset++)
       run_wake($sformatf("jlatch_offset_%0d", offset),
-               30.0, 2.5, $itor(offset), 100.0, 0, 36, 1'b0, 1'b0, 1'b0, 1'b0);
+               30.0, 2.5, $itor(offset), 100.0, 150.0, 0.0, 1, 0, 36, 1'b0, 1'b0, 1'b0, 1'b0);
 
     // coarse capture against div from -4 to +4 states at the fastest ring
     for (int offset = -4; offset <= 4; offset += 2)
       run_wake($sformatf("div_offset_%0d", offset),
-               20.0, 2.5, 0.0, 100.0 + 20.0 * $itor(offset), 0, 36, 1'b0, 1'b0, 1'b0, 1'b0);
+               20.0, 2.5, 0.0, 100.0 + 20.0 * $itor(offset), 150.0, 0.0, 1, 0, 36, 1'b0, 1'b0, 1'b0, 1'b0);
+
+    // rclk 120 ps before and 280 ps after bank B closes, at the fastest
+    // ring and with coarse offsets of -4 and +4 states
+    for (int late = 0; late < 2; late++)
+      for (int offset = -4; offset <= 4; offset += 8)
+        run_wake($sformatf("rclk_%0s_div_offset_%0d", late ? "late" : "early", offset),
+                 20.0, 2.5, 0.0, 100.0 + 20.0 * $itor(offset), late ? 400.0 : 0.0, 0.0,
+                 1, 20, 36, 1'b1, 1'b0, 1'b0, 1'b0);
+
+    // hitc 140 ps before and 300 ps after rclk, so that the stamp is seen
+    // an edge early or late for hits near a reference edge
+    for (int late = 0; late < 2; late++)
+      run_wake($sformatf("hitc_%0s", late ? "late" : "early"),
+               30.0, 2.5, 0.0, 100.0, 150.0, late ? 300.0 : -140.0,
+               1, 40, 36, 1'b1, 1'b0, 1'b1, 1'b0);
+
+    // a 7 ps LSB puts D above 4095 states: every stamp is dropped and
+    // counted in MISS
+    run_wake("lsb7_out_of_range", 7.0, 2.5, 0.0, 100.0, 150.0, 0.0,
+             0, 12, 0, 1'b0, 1'b0, 1'b0, 1'b0);
 
     $display("worst_error_lsb = %0.3f", worst_error);
     $display("hits = %0d", hits);

@@ -1,0 +1,93 @@
+.. =====================================================================
+.. design_review.rst : review findings against the plan and their tests
+.. =====================================================================
+
+Design review
+=============
+
+The plan was reviewed twice against the specification before circuit work: a first round (R1 to R13)
+and a second reading of the plan (C1 to C5). Each finding below was worked as a concrete failing case, the
+plan was changed, and the test or run named in the last column covers it. "Exists" says whether that
+test or run is in the project now.
+
+First round
+-----------
+
+The table lists each finding with its severity, its fix and its coverage.
+
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| ID  | Failing case                                 | Severity | Fix                                          | Test or run                                | Exists  |
++=====+==============================================+==========+==============================================+============================================+=========+
+| R1  | The ring's reset state drew current or did   | high     | Snapshot of Johnson state 4: a rail is held  | ``standby`` prints every ring node with    | yes     |
+|     | not hold; buffer rails floated.              |          | high only where its pull-downs are off, the  | the current; ``ring`` wakes after 10 us    |         |
+|     |                                              |          | wavefront stages held low; the same reset    | asleep at every corner and temperature     |         |
+|     |                                              |          | pair on every rail; loads on before release. | (``startup``).                             |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R2  | Sleep froze a cycle count across the ring's  | high     | No cycle count in the IP; TS_VALID a fixed   | ``tdc``: two wakes, sleep of 33.7 ns, HIT  | yes     |
+|     | restart; runt clocks; phantom stamp from a   |          | L = 20 cycles after edge k; asynchronous     | high at EN, a hit before READY; logic      |         |
+|     | HIT high at EN.                              |          | reset by EN; calibration after each hit.     | bench wakes.                               |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R3  | The fraction wrapped for a hit within one    | high     | TS_OFFSET is t_k - t_hit as one unsigned     | Logic bench hits within 1 LSB of an edge;  | yes     |
+|     | LSB of a reference edge.                     |          | rounded number.                              | ``tdc`` hits 12 ps after and 20 ps before  |         |
+|     |                                              |          |                                              | an edge.                                   |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R4  | Power-down could not see VDDD; floating      | medium   | REFCLK reaches the logic only through the    | ``standby`` (pd_ua = VDDA transient +      | yes;    |
+|     | core nets into logic inputs.                 |          | gated receiver; core-to-logic nets clamped;  | Liberty leakage); the planted unclamped    | fault   |
+|     |                                              |          | pd_ua counts both supplies.                  | latch output.                              | pending |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R5  | Hits unarmed, in the dead time or at re-arm  | high     | Every HIT edge counted (Gray counter in the  | ``tdc`` 1 ns pulses before READY and in    | yes     |
+|     | went unseen or were stamped stale.           |          | logic, see C5); unstamped edges add to MISS. | the dead time; logic bench.                |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R6  | The dual-phase coarse rule had almost no     | high     | Johnson latches in each bank; windows        | Logic bench over LSB 20 to 45 ps and       | yes     |
+|     | margin.                                      |          | centred +-4.5 states from each change.       | lambda 1.5 to 3.5; ``tdc`` at ss and ff.   |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R7  | Counts wrapped at a modulus that is no power | medium   | N = 8C + J in plain binary; differences      | Logic bench with counters started near     | yes     |
+|     | of two.                                      |          | taken modulo 2^(n+3).                        | their wrap.                                |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R8  | The model would have come from schematic     | medium   | dcell and dbuf drawn as cells; the model     | ``model_lsb`` on extracted netlists.       | no      |
+|     | cells.                                       |          | characterises the extracted cells.           |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R9  | The extraction allowance read the reference  | high     | Schematic target 32 ps at the slowest        | ``lsb`` on the extracted ring at ss and fs.| no      |
+|     | backwards.                                   |          | corner; measure the extraction ratio first.  | Schematic: ``ring`` at every corner.       |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R10 | The timestamp error budget missed terms.     | medium   | ToA to the nearer sample, matched paths,     | ``tdc`` at every corner; the model over    | partly  |
+|     |                                              |          | rounding in the output.                      | every hit phase (not built).               |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R11 | Calibration and ToA ran with different ring  | medium   | Bank A closed from the hit to the end of     | ``ring`` prints held_shift_ppm, bank A     | yes     |
+|     | loads.                                       |          | calibration; latch load independent of g.    | held against open, at every corner.        |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R12 | Active power could not see the logic.        | high     | power_mw = analog on transistors + the       | ``tdc`` prints analog, logic and total.    | yes     |
+|     |                                              |          | synthesised logic by Liberty with the run's  |                                            |         |
+|     |                                              |          | own activity.                                |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| R13 | One whole-circuit corner took as long as     | medium   | M = 8, dead time <= 12 cycles, 8 hits in two | Wall times in the README.                  | yes     |
+|     | CI's aim.                                    |          | wakes per corner in CI.                      |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+
+Second reading
+--------------
+
+The second reading found five cases in the plan. Each is listed with its disposition.
+
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| ID  | Failing case                                 | Severity | Fix                                          | Test or run                                | Exists  |
++=====+==============================================+==========+==============================================+============================================+=========+
+| C1  | Nothing captured the coarse count at the     | high     | Both coarse counts are captured on each      | Logic bench (hits near counter changes);   | yes     |
+|     | hit: it ran on 1 to 3 counts before the      |          | bank's closing gate edge (ga, gb) and chosen | ``tdc``.                                   |         |
+|     | logic read bank A.                           |          | from J.                                      |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| C2  | A hit at re-arm got a stamp from a stale or  | high     | Any edge seen within the synchroniser        | Logic bench re-arm cases; no transistor    | partly  |
+|     | unsettled sample.                            |          | latency plus one cycle of re-arming counts   | case yet.                                  |         |
+|     |                                              |          | as MISS, then the bank is re-armed.          |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| C3  | The timestamp budget left out the mismatch   | medium   | Timestamp error to be computed from the      | Mismatch runs of ``tdc`` or the model over | no      |
+|     | that the DNL budget allows (1.72 LSB).       |          | state boundaries of the mismatch runs and    | every phase (not built).                   |         |
+|     |                                              |          | held to 1.5 LSB.                             |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| C4  | Eight fixed hit phases miss a path offset    | high     | ``tdc`` reports the larger of the raw error  | ``tdc`` (residual taken from the ring's    | yes     |
+|     | that only shows at rare phases.              |          | and its non-quantisation part plus 1 LSB.    | continuous state at each bank's closing).  |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| C5  | A one-bit hit flag could not record a second | high     | A Gray-coded counter of HIT edges in the     | Logic bench (several edges while armed);   | yes     |
+|     | hit, so MISS undercounted.                   |          | logic, reset only while EN is low, replaces  | ``tdc`` MISS count per wake.               |         |
+|     |                                              |          | the flag; unstamped edges add to MISS.       |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
