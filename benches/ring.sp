@@ -1,8 +1,8 @@
 * ring bench: the core woken after 10 us asleep, both banks open
 *
 * The whole core loads the ring: its taps, both banks and the prescaler.
-* Both banks are opened 3 ns after enable; bank A closes on a HIT edge
-* 18 ns after enable, so the ring's period is seen with a bank open and
+* Both banks are opened 1 ns after enable; bank A closes on a HIT edge
+* 11 ns after enable, so the ring's period is seen with a bank open and
 * held. REFCLK stays low, so bank B stays open.
 
 vdda vdda 0 {vdd}
@@ -10,11 +10,11 @@ vgnd vss 0 0
 ven en_src 0 pwl(0 0 10u 0 10.00005u {vdd})
 ren en_src en 50
 cen en 0 2f
-vhit hit_src 0 pwl(0 0 10.018u 0 10.01805u {vdd})
+vhit hit_src 0 pwl(0 0 10.011u 0 10.01105u {vdd})
 rhit hit_src hit 50
 chit hit 0 2f
 vref refclk 0 0
-vopen open 0 pwl(0 0 10.003u 0 10.00305u {vdd} 10.006u {vdd} 10.00605u 0)
+vopen open 0 pwl(0 0 10.001u 0 10.00105u {vdd} 10.002u {vdd} 10.00205u 0)
 
 xcore en hit refclk open open
 + rclk lrst_n hitc ga gb div
@@ -26,7 +26,7 @@ xcore en hit refclk open open
 .include $ROOT/spice/prescaler.sp
 .include $ROOT/spice/core.sp
 
-.tran 2n 10.034u
+.tran 5n 10.018u
 .control
 run
 set wr_singlescale

@@ -24,7 +24,7 @@ xdut en hit refclk ts_valid
 .include $ROOT/spice/prescaler.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/birch_tick.sp
-.model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"]
+.model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
 
 .tran 1n 200n
 .control

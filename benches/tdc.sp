@@ -1,10 +1,11 @@
 * tdc bench: whole converter stamping hits in two wakes
 *
-* Edges of REFCLK cross half supply at 1.325 + 4m ns. Hits are placed at
-* offsets from those edges that step across two reference periods, two
-* of them within about one LSB of an edge. Misses: a 1 ns HIT pulse
-* before READY in each wake and one in the dead time of the first; HIT
-* is already high when EN rises for the second wake and must give nothing.
+* Edges of REFCLK cross half supply at 1.325 + 4m ns. The eight stamped
+* hits sit at 1.1, 0.012, 2.05, 3.98, 0.55, 1.6, 2.7 and 3.35 ns after
+* an edge, across two reference periods, two of them within one LSB of
+* an edge. Misses: a 1 ns HIT pulse before READY in each wake and one in
+* the dead time of the first. HIT is already high when EN rises for the
+* second wake and must give nothing.
 
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -16,22 +17,22 @@ vgnd VSS 0 0
 vref refclk_src 0 pulse(0 {vdd} 1.3n 50p 50p 1.95n 4n)
 rref refclk_src refclk 50
 cref refclk 0 2f
-ven en_src 0 pwl(0 0 3.1n 0 3.15n {vdd} 270.0n {vdd} 270.05n 0 303.7n 0 303.75n {vdd})
+ven en_src 0 pwl(0 0 3.1n 0 3.15n {vdd} 276.0n {vdd} 276.05n 0 309.7n 0 309.75n {vdd})
 ren en_src en 50
 cen en 0 2f
 vhit hit_src 0 pwl(0 0
-+ 8.0n 0 8.05n {vdd} 9.0n {vdd} 9.05n 0
-+ 22.4n 0 22.45n {vdd} 24.4n {vdd} 24.45n 0
-+ 73.312n 0 73.362n {vdd} 75.4n {vdd} 75.45n 0
-+ 93.0n 0 93.05n {vdd} 94.0n {vdd} 94.05n 0
-+ 123.35n 0 123.4n {vdd} 125.4n {vdd} 125.45n 0
-+ 177.28n 0 177.33n {vdd} 179.3n {vdd} 179.35n 0
-+ 301.0n 0 301.05n {vdd} 305.0n {vdd} 305.05n 0
-+ 309.0n 0 309.05n {vdd} 310.0n {vdd} 310.05n 0
-+ 321.85n 0 321.9n {vdd} 323.9n {vdd} 323.95n 0
-+ 374.9n 0 374.95n {vdd} 376.9n {vdd} 376.95n 0
-+ 428.0n 0 428.05n {vdd} 430.0n {vdd} 430.05n 0
-+ 480.65n 0 480.7n {vdd} 482.7n {vdd} 482.75n 0)
++ 6.0n 0 6.05n {vdd} 7.0n {vdd} 7.05n 0
++ 30.4n 0 30.45n {vdd} 32.4n {vdd} 32.45n 0
++ 85.312n 0 85.362n {vdd} 87.4n {vdd} 87.45n 0
++ 100.0n 0 100.05n {vdd} 101.0n {vdd} 101.05n 0
++ 139.35n 0 139.4n {vdd} 141.4n {vdd} 141.45n 0
++ 193.28n 0 193.33n {vdd} 195.3n {vdd} 195.35n 0
++ 307.0n 0 307.05n {vdd} 312.0n {vdd} 312.05n 0
++ 315.0n 0 315.05n {vdd} 316.0n {vdd} 316.05n 0
++ 337.85n 0 337.9n {vdd} 339.9n {vdd} 339.95n 0
++ 390.9n 0 390.95n {vdd} 392.9n {vdd} 392.95n 0
++ 444.0n 0 444.05n {vdd} 446.0n {vdd} 446.05n 0
++ 496.65n 0 496.7n {vdd} 498.7n {vdd} 498.75n 0)
 rhit hit_src hit 50
 chit hit 0 2f
 
@@ -47,10 +48,10 @@ xdut en hit refclk ts_valid
 .include $ROOT/spice/birch_tick.sp
 .model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
 
-.tran 50p 570n
+.tran 50p 584n
 .control
 run
-meas tran ianalog avg i(vdda) from=20n to=250n
+meas tran ianalog avg i(vdda) from=20n to=270n
 let analog_mw = -ianalog*v(vdda)[0]*1e3
 print analog_mw
 set wr_singlescale
