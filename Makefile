@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells test clean
+.PHONY: all cells test tdc clean
 
 all: cells logic synth
 
@@ -26,6 +26,11 @@ build/cells/%.spice: cells/%.sch
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) logic-test
+
+# the main job: the whole converter at typical, each stamp and its error
+tdc: all
+	signoff sim signoff/birch_tick.toml tdc --corner tt
+	@cat build/signoff/birch_tick.sim.tdc/spec/tdc/tt/post.log
 
 clean:
 	rm -rf build

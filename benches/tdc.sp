@@ -17,22 +17,22 @@ vgnd VSS 0 0
 vref refclk_src 0 pulse(0 {vdd} 1.3n 50p 50p 1.95n 4n)
 rref refclk_src refclk 50
 cref refclk 0 2f
-ven en_src 0 pwl(0 0 3.1n 0 3.15n {vdd} 276.0n {vdd} 276.05n 0 309.7n 0 309.75n {vdd})
+ven en_src 0 pwl(0 0 3.1n 0 3.15n {vdd} 296.0n {vdd} 296.05n 0 329.7n 0 329.75n {vdd})
 ren en_src en 50
 cen en 0 2f
 vhit hit_src 0 pwl(0 0
 + 6.0n 0 6.05n {vdd} 7.0n {vdd} 7.05n 0
-+ 30.4n 0 30.45n {vdd} 32.4n {vdd} 32.45n 0
-+ 85.312n 0 85.362n {vdd} 87.4n {vdd} 87.45n 0
-+ 100.0n 0 100.05n {vdd} 101.0n {vdd} 101.05n 0
-+ 139.35n 0 139.4n {vdd} 141.4n {vdd} 141.45n 0
-+ 193.28n 0 193.33n {vdd} 195.3n {vdd} 195.35n 0
-+ 307.0n 0 307.05n {vdd} 312.0n {vdd} 312.05n 0
-+ 315.0n 0 315.05n {vdd} 316.0n {vdd} 316.05n 0
-+ 337.85n 0 337.9n {vdd} 339.9n {vdd} 339.95n 0
-+ 390.9n 0 390.95n {vdd} 392.9n {vdd} 392.95n 0
-+ 444.0n 0 444.05n {vdd} 446.0n {vdd} 446.05n 0
-+ 496.65n 0 496.7n {vdd} 498.7n {vdd} 498.75n 0)
++ 42.4n 0 42.45n {vdd} 44.4n {vdd} 44.45n 0
++ 97.312n 0 97.362n {vdd} 99.4n {vdd} 99.45n 0
++ 112.0n 0 112.05n {vdd} 113.0n {vdd} 113.05n 0
++ 155.35n 0 155.4n {vdd} 157.4n {vdd} 157.45n 0
++ 213.28n 0 213.33n {vdd} 215.3n {vdd} 215.35n 0
++ 327.0n 0 327.05n {vdd} 332.0n {vdd} 332.05n 0
++ 335.0n 0 335.05n {vdd} 336.0n {vdd} 336.05n 0
++ 365.85n 0 365.9n {vdd} 367.9n {vdd} 367.95n 0
++ 422.9n 0 422.95n {vdd} 424.9n {vdd} 424.95n 0
++ 480.0n 0 480.05n {vdd} 482.0n {vdd} 482.05n 0
++ 536.65n 0 536.7n {vdd} 538.7n {vdd} 538.75n 0)
 rhit hit_src hit 50
 chit hit 0 2f
 
@@ -48,10 +48,10 @@ xdut en hit refclk ts_valid
 .include $ROOT/spice/birch_tick.sp
 .model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
 
-.tran 50p 584n
+.tran 50p 620n
 .control
 run
-meas tran ianalog avg i(vdda) from=20n to=270n
+meas tran ianalog avg i(vdda) from=20n to=290n
 let analog_mw = -ianalog*v(vdda)[0]*1e3
 print analog_mw
 set wr_singlescale
