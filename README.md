@@ -37,7 +37,7 @@ The table gives each row of the specification with its best figure so far.
 | fine LSB (`lsb`) | ≤ 50 ps | 42.9 ps worst (ss, 85 C); 16.9 ps best (ff, -40 C) | all, -40 and 85 C | `ring` | schematic |
 | fine LSB, stretch (`lsb_stretch`) | ≤ 30 ps | 26.6 ps | tt | `ring` | schematic |
 | start-up (`startup`) | ≤ 3 ns | 1.80 ns worst (ss, -40 C) | all, -40 and 85 C | `ring`, after 10 us asleep | schematic |
-| DNL (`dnl`) | ≤ 0.8 LSB | 0.31 LSB worst of the tt mismatch runs | tt | `ring`, fixed-seed mismatch | schematic |
+| DNL (`dnl`) | ≤ 0.8 LSB | 0.31 LSB (tt), 0.36 LSB (ss), worst of 20 mismatch runs each | tt, ss | `ring`, fixed-seed mismatch | schematic |
 | active power (`active_power`) | ≤ 7 mW | 6.84 mW (5.78 analog + 1.06 logic) | tt | `tdc` deck cut at 172 ns, by hand | schematic + Liberty |
 | power-down current (`pd_current`) | ≤ 2 uA | 0.318 uA (0.026 VDDA + 0.293 logic leakage) | tt | `standby` | schematic + Liberty |
 | model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | model not built | | | |
@@ -87,7 +87,7 @@ The table lists where each part lives.
 
 The whole-circuit deck runs at about 13 s of CPU for each nanosecond of circuit time at tt
 (1532 PSP transistors): the 172 ns cut of `tdc` took 40 minutes on this 8-core machine while other
-runs shared it, so a whole `tdc` corner (620 ns) takes over two hours and is bounded to 15 minutes
+runs shared it, so a whole `tdc` corner (620 ns) takes over two hours and is bounded to 5 minutes
 in CI, where it stays pending (`docs/notes/tdc-simulation-time.md`). One `ring` run takes 3 to 5
 minutes. The wall time of the whole `.ci/run` is given below.
 

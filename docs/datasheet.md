@@ -60,10 +60,10 @@ figures from `standby` and from the first wake of `tdc` run by hand, all on sche
 | fine LSB, -40 C | 42.6 | 30.5 | 34.9 | 25.9 | 16.9 | ps |
 | fine LSB, 85 C | 42.9 | 30.6 | 34.8 | 26.9 | 18.0 | ps |
 | start-up from EN, worst of -40 and 85 C | 1.80 | 1.32 | 1.35 | 0.97 | 0.76 | ns |
-| ring period, bank A held against open, worst | -117 | -41 | -230 | -79 | -24 | ppm |
+| ring period, bank A held against open, worst nominal | -117 | -41 | -230 | -79 | -24 | ppm |
 | active power, analog + logic | | | | 5.78 + 1.06 | | mW |
 | power-down current, VDDA + logic leakage | | | | 0.026 + 0.293 | | uA |
 
-At tt the worst DNL over the fixed-seed mismatch runs of the ring is 0.31 LSB. The held-against-open
+The worst DNL over 20 fixed-seed mismatch runs of the ring is 0.31 LSB at tt and 0.36 LSB at ss. The held-against-open
 shift is near the bench's numerical noise of about 50 ppm, so only its sign and rough size are
 meaningful. The timestamp error is characterised only at tt so far: 0.38 and 0.47 LSB on two stamps.

@@ -27,4 +27,4 @@ same deck (one wake, two hits) run by hand with the signoff deck's models and op
 `method=trap` is used for every bench. The rest is open and listed in the pending list: leaner bank
 latches (a Johnson latch needs no regenerative front end, since its input is a full-swing CMOS
 level), dummy taps cut to their input stage, and a shorter latency L. Until then the `tdc` rows run
-in CI with a 15 minute bound and stay pending, and the function at typical is shown by a hand run.
+in CI with a 5 minute bound and stay pending, and the function at typical is shown by a hand run.
