@@ -91,4 +91,7 @@ runs shared it, so a whole `tdc` corner (620 ns) takes over two hours and is bou
 in CI, where it stays pending (`docs/notes/tdc-simulation-time.md`). One `ring` run takes 3 to 5
 minutes. The wall time of the whole `.ci/run` is given below.
 
-CI_TIME
+The whole `.ci/run` on a clean clone took 46 minutes on this 8-core machine (2026-12-22, shared
+with one other simulation), 45 of them in `signoff run`; it ended SIGNOFF OPEN, with every failed
+item on the pending list. That is over the 30-minute aim, mostly the 57 `ring` runs (corners,
+temperatures and 40 mismatch runs) at 3 to 5 minutes each.
