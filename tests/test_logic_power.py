@@ -14,8 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "flow", "logic_power.py")
 CASES = os.path.join(ROOT, "tests", "cases", "logic_power")
 NETLIST = os.path.join(CASES, "flops8.v")
-VCD_4NS = os.path.join(CASES, "flops8_4ns.vcd")   # 10 clock cycles of 4 ns after 1 ns of reset
-VCD_2NS = os.path.join(CASES, "flops8_2ns.vcd")   # 20 clock cycles of 2 ns after 1 ns of reset
+VCD_4NS = os.path.join(CASES, "flops8_4ns_vcd.txt")   # hand-written VCD text, 10 clock cycles of 4 ns after 1 ns of reset
+VCD_2NS = os.path.join(CASES, "flops8_2ns_vcd.txt")   # hand-written VCD text, 20 clock cycles of 2 ns after 1 ns of reset
 
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import logic_power  # noqa: E402
