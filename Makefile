@@ -22,8 +22,9 @@ build/cells/%.spice: cells/%.sch
 	  -o $(CURDIR)/build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the README's test command
+# the README's test command; it installs the Python packages it imports
 test: all
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 	$(MAKE) logic-test
 

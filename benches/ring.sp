@@ -2,15 +2,15 @@
 *
 * The whole core loads the ring: its taps, both banks and the prescaler.
 * Both banks are opened 1 ns after enable; bank A closes on a HIT edge
-* 11 ns after enable, so the ring's period is seen with a bank open and
-* held. REFCLK stays low, so bank B stays open.
+* 5.5 ns after enable, so the ring's period is seen with a bank open and
+* held. REFCLK stays low, so bank B stays open. Awake for 10 ns.
 
 vdda vdda 0 {vdd}
 vgnd vss 0 0
 ven en_src 0 pwl(0 0 10u 0 10.00005u {vdd})
 ren en_src en 50
 cen en 0 2f
-vhit hit_src 0 pwl(0 0 10.011u 0 10.01105u {vdd})
+vhit hit_src 0 pwl(0 0 10.0055u 0 10.00555u {vdd})
 rhit hit_src hit 50
 chit hit 0 2f
 vref refclk 0 0
@@ -26,15 +26,26 @@ xcore en hit refclk open open
 .include $ROOT/spice/prescaler.sp
 .include $ROOT/spice/core.sp
 
-.tran 5n 10.018u
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata ring_wave.txt v(en)
+.save v(en) v(ga)
 + v(xcore.b_p0) v(xcore.b_p1) v(xcore.b_p2) v(xcore.b_p3) v(xcore.b_p4)
 + v(xcore.b_p5) v(xcore.b_p6) v(xcore.b_p7) v(xcore.b_p8)
 + v(xcore.b_n0) v(xcore.b_n1) v(xcore.b_n2) v(xcore.b_n3) v(xcore.b_n4)
 + v(xcore.b_n5) v(xcore.b_n6) v(xcore.b_n7) v(xcore.b_n8)
++ v(xcore.jp0) v(xcore.jp1) v(xcore.jp2) v(xcore.jp3)
++ v(xcore.jl0) v(xcore.jl1) v(xcore.jl2) v(xcore.jl3)
+
+.options klu
+.tran 5n 10.010u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ring_wave.txt v(en) v(ga)
++ v(xcore.b_p0) v(xcore.b_p1) v(xcore.b_p2) v(xcore.b_p3) v(xcore.b_p4)
++ v(xcore.b_p5) v(xcore.b_p6) v(xcore.b_p7) v(xcore.b_p8)
++ v(xcore.b_n0) v(xcore.b_n1) v(xcore.b_n2) v(xcore.b_n3) v(xcore.b_n4)
++ v(xcore.b_n5) v(xcore.b_n6) v(xcore.b_n7) v(xcore.b_n8)
++ v(xcore.jp0) v(xcore.jp1) v(xcore.jp2) v(xcore.jp3)
++ v(xcore.jl0) v(xcore.jl1) v(xcore.jl2) v(xcore.jl3)
 .endc
 .end

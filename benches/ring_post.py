@@ -156,6 +156,19 @@ def figures(waves, settle_ns, held_ns):
     return result
 
 
+def release_report(waves, events, t_enable):
+    """Rail levels of every buffer at enable, and the first states that follow it."""
+    half = 0.5 * float(np.max(waves["v(en)"]))
+    rails = []
+    for rail in ("p", "n"):
+        name = f"v(b_{rail}{{}})"
+        levels = "".join("1" if np.interp(t_enable, waves["time"], waves[name.format(stage)]) > half
+                         else "0" for stage in range(STAGES))
+        rails.append(f"b_{rail}[0:8] {levels}")
+    first = [state for t, state in events if t > t_enable][:2 * STATES]
+    return "  ".join(rails), first
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", help="wrdata file with time, v(en), v(b_p0..8), v(b_n0..8)")
@@ -166,10 +179,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
     try:
-        result = figures(read_waves(path), args.settle_ns, args.held_ns)
+        waves = read_waves(path)
+        result = figures(waves, args.settle_ns, args.held_ns)
+        rails, first = release_report(waves, state_events(waves), enable_time(waves))
     except WaveError as error:
         print(f"ring_post: {error}", file=sys.stderr)
         return 1
+    print(f"at release: {rails}")
+    print("first states after release: " + " ".join(str(state) for state in first))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,7 +1,10 @@
-* standby bench: power-down current with REFCLK and HIT still toggling
+* standby bench: power-down current after a wake, inputs still toggling
 *
-* EN stays low. The current is averaged over the last 100 ns of a 200 ns
-* transient, after every node has settled, never from an operating point.
+* The converter wakes at 3.15 ns, stamps one hit after READY and goes to
+* sleep at 112 ns, so its latches, counters and ring are left in the
+* state that a real run leaves. REFCLK keeps running and HIT pulses every
+* 10 ns while asleep. The current is averaged from 160 to 260 ns, after
+* every node has settled, never from an operating point.
 
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -9,10 +12,13 @@ vgnd VSS 0 0
 vref refclk_src 0 pulse(0 {vdd} 1.3n 50p 50p 1.95n 4n)
 rref refclk_src refclk 50
 cref refclk 0 2f
-vhit hit_src 0 pulse(0 {vdd} 2.7n 50p 50p 3n 10n)
+vstamp hit_mid 0 pwl(0 0 58.6n 0 58.65n {vdd} 60.6n {vdd} 60.65n 0)
+vtoggle hit_src hit_mid pulse(0 {vdd} 115.7n 50p 50p 3n 10n)
 rhit hit_src hit 50
 chit hit 0 2f
-ven en 0 0
+ven en_src 0 pwl(0 0 3.1n 0 3.15n {vdd} 112n {vdd} 112.05n 0)
+ren en_src en 50
+cen en 0 2f
 
 xdut en hit refclk ts_valid
 + ts_offset0 ts_offset1 ts_offset2 ts_offset3 ts_offset4 ts_offset5 ts_offset6
@@ -26,12 +32,26 @@ xdut en hit refclk ts_valid
 .include $ROOT/spice/birch_tick.sp
 .model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
 
-.tran 1n 200n
+.save i(vdda) v(ts_valid) v(ready)
++ v(xdut.xcore.xring.p0) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.p2) v(xdut.xcore.xring.p3)
++ v(xdut.xcore.xring.p4) v(xdut.xcore.xring.p5) v(xdut.xcore.xring.p6) v(xdut.xcore.xring.p7)
++ v(xdut.xcore.xring.p8)
++ v(xdut.xcore.xring.n0) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.n2) v(xdut.xcore.xring.n3)
++ v(xdut.xcore.xring.n4) v(xdut.xcore.xring.n5) v(xdut.xcore.xring.n6) v(xdut.xcore.xring.n7)
++ v(xdut.xcore.xring.n8)
++ v(xdut.xcore.b_p0) v(xdut.xcore.b_p1) v(xdut.xcore.b_p2) v(xdut.xcore.b_p3) v(xdut.xcore.b_p4)
++ v(xdut.xcore.b_p5) v(xdut.xcore.b_p6) v(xdut.xcore.b_p7) v(xdut.xcore.b_p8)
++ v(xdut.xcore.b_n0) v(xdut.xcore.b_n1) v(xdut.xcore.b_n2) v(xdut.xcore.b_n3) v(xdut.xcore.b_n4)
++ v(xdut.xcore.b_n5) v(xdut.xcore.b_n6) v(xdut.xcore.b_n7) v(xdut.xcore.b_n8)
+
+.options klu
+.tran 50p 260n
 .control
 run
-meas tran ianalog avg i(vdda) from=100n to=200n
+meas tran ianalog avg i(vdda) from=160n to=260n
 let analog_ua = -ianalog*1e6
 print analog_ua
+meas tran stamped max v(ts_valid) from=3n to=112n
 let t_end = length(time) - 1
 foreach rail p n
   foreach stage 0 1 2 3 4 5 6 7 8

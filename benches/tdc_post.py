@@ -4,9 +4,17 @@
 """Reads the tdc bench's wave file and prints each stamp and its error.
 
 A stamp says that the hit came TS_OFFSET * T_ref / 4096 before reference
-edge k, the edge L cycles before TS_VALID. Its error is that estimate
-less the true time of the hit, both taken at the IP pins at half supply,
-in LSB of the ring (M * T_ref / CAL). No offset is fitted.
+edge k, the edge L cycles before TS_VALID. Stamps are matched to the hits
+that the bench marks on its `intent` wave, in order, so a stamp that
+belongs to another hit is an error, never a good match. Its error is the
+estimate less the time of the marked HIT edge, both taken at the IP pins at half
+supply, in LSB of the ring (M * T_ref / CAL). No offset is fitted.
+
+Nothing the converter reports is trusted for its own check: CAL must
+equal, within two states, the ring's own state count over eight
+reference periods ending before edge k, counted from the ring's waves at
+bank B's closings; every bank sample that the latches hold must decode
+to the ring's state at its closing, within one state.
 
 The figure is the larger of the raw error and the part of it that is
 not quantisation, plus one LSB. The quantisation part is read from the
@@ -24,17 +32,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ring_post  # noqa: E402
-from ring_post import WaveError, crossings, read_waves  # noqa: E402
+from ring_post import STATES, WaveError, crossings, read_waves  # noqa: E402
 
 TS_BITS = 14
 CAL_BITS = 16
 MISS_BITS = 8
-
-
-def misses_counted(waves, level):
-    """MISS is cleared by every sleep: add its value at the end of each wake."""
-    ends = list(edges(waves, "v(en)", -1, level) - 1e-9) + [waves["time"][-1]]
-    return sum(word(waves, "miss", MISS_BITS, t, level) for t in ends)
+CAL_TOLERANCE = 2.0
+SAMPLE_TOLERANCE = 1.0
+READ_DELAY = 0.4e-9
 
 
 def edges(waves, name, direction, level):
@@ -44,16 +49,49 @@ def edges(waves, name, direction, level):
     return times[directions == direction]
 
 
+def level_at(waves, name, t):
+    if name not in waves:
+        raise WaveError(f"missing column {name}")
+    return float(np.interp(t, waves["time"], waves[name]))
+
+
 def word(waves, prefix, bits, t, level):
     """Value of a bus (columns prefix0 .. prefixN-1) at time t."""
     value = 0
     for bit in range(bits):
-        name = f"v({prefix}{bit})"
-        if name not in waves:
-            raise WaveError(f"missing column {name}")
-        if np.interp(t, waves["time"], waves[name]) > level:
+        if level_at(waves, f"v({prefix}{bit})", t) > level:
             value |= 1 << bit
     return value
+
+
+def wakes(waves, level):
+    """(start, end) of every interval with EN high."""
+    rises = edges(waves, "v(en)", 1, level)
+    falls = edges(waves, "v(en)", -1, level)
+    if level_at(waves, "v(en)", waves["time"][0]) > level:
+        rises = np.concatenate([[waves["time"][0]], rises])
+    intervals = []
+    for start in rises:
+        later = falls[falls > start]
+        intervals.append((start, later[0] if len(later) else waves["time"][-1]))
+    return intervals
+
+
+def misses_expected(waves, level):
+    """HIT rising edges while awake that the bench does not mark as stamped hits."""
+    t_hits = edges(waves, "v(hit)", 1, level)
+    t_intent = edges(waves, "v(intent)", 1, level)
+    count = 0
+    for start, end in wakes(waves, level):
+        for t in t_hits[(t_hits > start) & (t_hits < end)]:
+            if len(t_intent) == 0 or np.min(np.abs(t_intent - t)) > 0.2e-9:
+                count += 1
+    return count
+
+
+def misses_counted(waves, level):
+    """MISS is cleared by every sleep: add its value at the end of each wake."""
+    return sum(word(waves, "miss", MISS_BITS, end - 1e-9, level) for _, end in wakes(waves, level))
 
 
 def continuous_state(events, t):
@@ -66,22 +104,99 @@ def continuous_state(events, t):
     return index + fraction
 
 
-def stamps(waves, latency, period, multiple, vdd, hits_expected):
+def state_at(events, t):
+    """Ring state 0..17 at time t (the state entered at the last crossing before t)."""
+    times = np.array([e[0] for e in events])
+    index = np.searchsorted(times, t) - 1
+    if index < 0:
+        raise WaveError(f"no ring activity before {t:.4g} s")
+    return events[index][1]
+
+
+def circular_distance(a, b):
+    d = (a - b) % STATES
+    return min(d, STATES - d)
+
+
+def check_samples(waves, events, bank, level):
+    """Every sample a bank holds decodes to the ring's state at its closing."""
+    gate = f"v(g{bank})"
+    closes = edges(waves, gate, -1, level)
+    opens = edges(waves, gate, 1, level)
+    checked = 0
+    for t_close in closes:
+        t_read = t_close + READ_DELAY
+        later_opens = opens[opens > t_close]
+        if len(later_opens) and later_opens[0] < t_read:
+            continue
+        if t_read > waves["time"][-1]:
+            continue
+        try:
+            truth = state_at(events, t_close)
+        except WaveError:
+            continue
+        bits = [1 if level_at(waves, f"v(q{bank}{i})", t_read) > level else 0 for i in range(9)]
+        decoded = ring_post.decode(bits)
+        if decoded < 0 or truth < 0 or circular_distance(decoded, truth) > SAMPLE_TOLERANCE:
+            raise WaveError(f"bank {bank} sample at {t_close * 1e9:.3f} ns reads state {decoded} "
+                            f"where the ring was in state {truth}")
+        checked += 1
+    return checked
+
+
+def frame_counts(events, t_gb, k_close):
+    """Ring states between bank-B closings j-8 and j, for every closing j in (k-8, k]."""
+    counts = []
+    for j in range(k_close - 7, k_close + 1):
+        if j - 8 < 0 or j >= len(t_gb):
+            continue
+        counts.append(continuous_state(events, t_gb[j]) - continuous_state(events, t_gb[j - 8]))
+    return counts
+
+
+def bank_b_margins(waves, level):
+    """Capture edge (rclk falling) to the next change of a bank-B output; bank B open time."""
+    t_capture = edges(waves, "v(rclk)", -1, level)
+    t_open = edges(waves, "v(gb)", 1, level)
+    t_close = edges(waves, "v(gb)", -1, level)
+    changes = np.sort(np.concatenate([crossings(waves["time"], waves[f"v(qb{i})"], level)[0]
+                                      for i in range(9)]))
+    hold = []
+    for t in t_capture:
+        later = t_close[t_close > t]
+        limit = later[0] if len(later) else waves["time"][-1]
+        after = changes[(changes > t) & (changes < limit)]
+        if len(after):
+            hold.append(after[0] - t)
+    open_times = [t_close[t_close > t][0] - t for t in t_open if np.any(t_close > t)]
+    if not hold or not open_times:
+        raise WaveError("no bank-B capture and reopening to measure")
+    return min(hold), min(open_times)
+
+
+def stamps(waves, latency, period, multiple, vdd):
     half = 0.5 * vdd
-    t_hits = edges(waves, "v(hit)", 1, half)
+    t_intent = edges(waves, "v(intent)", 1, half)
     t_refs = edges(waves, "v(refclk)", 1, half)
     t_valid = edges(waves, "v(ts_valid)", 1, half)
-    if len(t_valid) != hits_expected:
-        raise WaveError(f"{len(t_valid)} stamps where {hits_expected} hits must be stamped")
+    if len(t_intent) == 0:
+        raise WaveError("the bench marks no hit to be stamped")
+    if len(t_valid) != len(t_intent):
+        raise WaveError(f"{len(t_valid)} stamps where {len(t_intent)} hits must be stamped")
 
-    events = None
-    if "v(ga)" in waves:
-        events = ring_post.state_events(waves)
-        t_ga = edges(waves, "v(ga)", -1, half)
-        t_gb = edges(waves, "v(gb)", -1, half)
+    events = ring_post.state_events(waves)
+    t_ga = edges(waves, "v(ga)", -1, half)
+    t_gb = edges(waves, "v(gb)", -1, half)
 
     results = []
-    for t_v in t_valid:
+    t_pins = edges(waves, "v(hit)", 1, half)
+    for t_mark, t_v in zip(t_intent, t_valid):
+        nearest = np.argmin(np.abs(t_pins - t_mark)) if len(t_pins) else None
+        if nearest is None or abs(t_pins[nearest] - t_mark) > 0.2e-9:
+            raise WaveError(f"no HIT edge at the marked hit {t_mark * 1e9:.3f} ns")
+        t_hit = t_pins[nearest]
+        if t_v < t_hit:
+            raise WaveError(f"stamp at {t_v * 1e9:.3f} ns comes before its hit at {t_hit * 1e9:.3f} ns")
         sample = t_v + 0.25 * period
         offset = word(waves, "ts_offset", TS_BITS, sample, half)
         cal = word(waves, "cal", CAL_BITS, sample, half)
@@ -93,34 +208,38 @@ def stamps(waves, latency, period, multiple, vdd, hits_expected):
         k = before[-1] - latency
         lsb = multiple * period / cal
         estimate = t_refs[k] - offset * period / 4096.0
-        t_hit = t_hits[np.argmin(np.abs(t_hits - estimate))]
         error = (estimate - t_hit) / lsb
-        result = {"t_hit_ns": t_hit * 1e9, "k": k, "ts_offset": offset, "cal": cal,
-                  "lsb_ps": lsb * 1e12, "error_lsb": error}
 
-        if events is not None:
-            hit_close = t_ga[t_ga > t_hit][0]
-            phase_hit = continuous_state(events, hit_close)
-            residuals = []
-            for j in (k - 1, k):
-                ref_close = t_gb[t_gb > t_refs[j]][0]
-                measured = (offset / 4096.0 - (k - j)) * cal / multiple
-                quantisation = continuous_state(events, ref_close) - phase_hit - measured
-                residuals.append((abs(quantisation), error - quantisation))
-            quantisation_magnitude, residual = min(residuals)
-            if quantisation_magnitude > 1.5:
-                raise WaveError(f"stamp at {t_v * 1e9:.3f} ns matches neither reference sample")
-            result["residual_lsb"] = residual
-        results.append(result)
+        k_close = int(np.searchsorted(t_gb, t_refs[k]))
+        counts = frame_counts(events, t_gb, k_close)
+        if not counts:
+            raise WaveError(f"stamp at {t_v * 1e9:.3f} ns: no frame of eight closings before edge {k}")
+        cal_miss = min(abs(cal - c) for c in counts)
+        if cal_miss > CAL_TOLERANCE:
+            raise WaveError(f"stamp at {t_v * 1e9:.3f} ns carries CAL = {cal}, where the ring made "
+                            f"{min(counts):.1f} to {max(counts):.1f} states in eight periods")
+
+        hit_close = t_ga[t_ga > t_hit][0]
+        phase_hit = continuous_state(events, hit_close)
+        residuals = []
+        for j in (k - 1, k):
+            ref_close = t_gb[t_gb > t_refs[j]][0]
+            measured = (offset / 4096.0 - (k - j)) * cal / multiple
+            quantisation = continuous_state(events, ref_close) - phase_hit - measured
+            residuals.append((abs(quantisation), error - quantisation))
+        quantisation_magnitude, residual = min(residuals)
+        if quantisation_magnitude > 1.5:
+            raise WaveError(f"stamp at {t_v * 1e9:.3f} ns matches neither reference sample")
+        results.append({"t_hit_ns": t_hit * 1e9, "k": k, "ts_offset": offset, "cal": cal,
+                        "cal_miss": cal_miss, "lsb_ps": lsb * 1e12, "error_lsb": error,
+                        "residual_lsb": residual})
     return results
 
 
 def figure(results):
     worst = 0.0
     for result in results:
-        worst = max(worst, abs(result["error_lsb"]))
-        if "residual_lsb" in result:
-            worst = max(worst, abs(result["residual_lsb"]) + 1.0)
+        worst = max(worst, abs(result["error_lsb"]), abs(result["residual_lsb"]) + 1.0)
     return worst
 
 
@@ -130,8 +249,6 @@ def main(argv=None):
     parser.add_argument("--latency", type=int, required=True, help="L, cycles from edge k to TS_VALID")
     parser.add_argument("--period-ns", type=float, default=4.0)
     parser.add_argument("--multiple", type=int, default=8, help="M, reference periods in CAL")
-    parser.add_argument("--hits", type=int, required=True, help="hits that must be stamped")
-    parser.add_argument("--misses", type=int, required=True, help="hits that must count in MISS")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
     try:
@@ -139,22 +256,28 @@ def main(argv=None):
         vdd = float(np.max(waves["v(refclk)"])) if "v(refclk)" in waves else 0.0
         if vdd <= 0.0:
             raise WaveError("no reference clock column")
-        results = stamps(waves, args.latency, args.period_ns * 1e-9, args.multiple, vdd, args.hits)
-        misses = misses_counted(waves, 0.5 * vdd)
-        if misses != args.misses:
-            raise WaveError(f"MISS counts {misses} where {args.misses} hits must be missed")
+        half = 0.5 * vdd
+        results = stamps(waves, args.latency, args.period_ns * 1e-9, args.multiple, vdd)
+        events = ring_post.state_events(waves)
+        checked = check_samples(waves, events, "a", half) + check_samples(waves, events, "b", half)
+        expected = misses_expected(waves, half)
+        misses = misses_counted(waves, half)
+        if misses != expected:
+            raise WaveError(f"MISS counts {misses} where {expected} hits must be missed")
+        reopen, open_time = bank_b_margins(waves, half)
     except WaveError as error:
         print(f"tdc_post: {error}", file=sys.stderr)
         return 1
     for index, result in enumerate(results):
-        line = (f"stamp {index}: hit {result['t_hit_ns']:.4f} ns  edge {result['k']}  "
-                f"TS_OFFSET {result['ts_offset']}  CAL {result['cal']}  "
-                f"LSB {result['lsb_ps']:.2f} ps  error {result['error_lsb']:+.3f} LSB")
-        if "residual_lsb" in result:
-            line += f"  not quantisation {result['residual_lsb']:+.3f} LSB"
-        print(line)
+        print(f"stamp {index}: hit {result['t_hit_ns']:.4f} ns  edge {result['k']}  "
+              f"TS_OFFSET {result['ts_offset']}  CAL {result['cal']} (ring {result['cal_miss']:.2f} "
+              f"states off)  LSB {result['lsb_ps']:.2f} ps  error {result['error_lsb']:+.3f} LSB  "
+              f"not quantisation {result['residual_lsb']:+.3f} LSB")
     print(f"stamps = {len(results)}")
     print(f"misses = {misses}")
+    print(f"samples_checked = {checked}")
+    print(f"bankb_reopen_ns = {reopen:.4f}")
+    print(f"bankb_open_ns = {open_time:.4f}")
     print(f"raw_err_lsb = {max(abs(r['error_lsb']) for r in results):.4f}")
     print(f"ts_err_lsb = {figure(results):.4f}")
     return 0

@@ -20,6 +20,50 @@ xcore EN HIT REFCLK opena openb
 + VDDA VSS core
 
 * ---------------------------------------------------------------------
+* logic inputs: about 40 um of route and one cell input, 10 fF each
+* ---------------------------------------------------------------------
+xwrclk    rclk    VSS cparasitic C=10f
+xwlrst_n  lrst_n  VSS cparasitic C=10f
+xwhitc    hitc    VSS cparasitic C=10f
+xwga      ga      VSS cparasitic C=10f
+xwgb      gb      VSS cparasitic C=10f
+xwdiv     div     VSS cparasitic C=10f
+xwqa0     qa0     VSS cparasitic C=10f
+xwqa1     qa1     VSS cparasitic C=10f
+xwqa2     qa2     VSS cparasitic C=10f
+xwqa3     qa3     VSS cparasitic C=10f
+xwqa4     qa4     VSS cparasitic C=10f
+xwqa5     qa5     VSS cparasitic C=10f
+xwqa6     qa6     VSS cparasitic C=10f
+xwqa7     qa7     VSS cparasitic C=10f
+xwqa8     qa8     VSS cparasitic C=10f
+xwja0     ja0     VSS cparasitic C=10f
+xwja1     ja1     VSS cparasitic C=10f
+xwja2     ja2     VSS cparasitic C=10f
+xwja3     ja3     VSS cparasitic C=10f
+xwja4     ja4     VSS cparasitic C=10f
+xwja5     ja5     VSS cparasitic C=10f
+xwja6     ja6     VSS cparasitic C=10f
+xwja7     ja7     VSS cparasitic C=10f
+xwqb0     qb0     VSS cparasitic C=10f
+xwqb1     qb1     VSS cparasitic C=10f
+xwqb2     qb2     VSS cparasitic C=10f
+xwqb3     qb3     VSS cparasitic C=10f
+xwqb4     qb4     VSS cparasitic C=10f
+xwqb5     qb5     VSS cparasitic C=10f
+xwqb6     qb6     VSS cparasitic C=10f
+xwqb7     qb7     VSS cparasitic C=10f
+xwqb8     qb8     VSS cparasitic C=10f
+xwjb0     jb0     VSS cparasitic C=10f
+xwjb1     jb1     VSS cparasitic C=10f
+xwjb2     jb2     VSS cparasitic C=10f
+xwjb3     jb3     VSS cparasitic C=10f
+xwjb4     jb4     VSS cparasitic C=10f
+xwjb5     jb5     VSS cparasitic C=10f
+xwjb6     jb6     VSS cparasitic C=10f
+xwjb7     jb7     VSS cparasitic C=10f
+
+* ---------------------------------------------------------------------
 * core to logic
 * ---------------------------------------------------------------------
 abin [rclk lrst_n hitc ga gb div

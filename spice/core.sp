@@ -5,6 +5,10 @@
 * Hit and reference take matched paths: the same receiver, the same
 * gate driver into the same bank load, and the same clock buffer on the
 * receiver output (hitc mirrors rclk), so their latencies cancel.
+*
+* Wire loads: pd, rst and rstb cross the core (about 60, 50 and 40 um);
+* ga and gb each run past a bank of 17 latches (40 um); every Johnson
+* bit runs from the prescaler to both banks (30 um).
 
 .subckt core en hit refclk opena openb
 + rclk lrst_n hitc ga gb div
@@ -61,6 +65,23 @@ xlia    opena ctla vdda vss logicin
 xlib    openb ctlb vdda vss logicin
 xgda    hitr ctla ga pd vdda vss gdrv
 xgdb    refr ctlb gb pd vdda vss gdrv
+
+* ---------------------------------------------------------------------
+* wire loads, estimated from the floorplan at 0.2 fF/um
+* ---------------------------------------------------------------------
+xwpd    pd    vss cparasitic C=12f
+xwrst   rst   vss cparasitic C=10f
+xwrstb  rstb  vss cparasitic C=8f
+xwga    ga    vss cparasitic C=8f
+xwgb    gb    vss cparasitic C=8f
+xwjp0   jp0   vss cparasitic C=6f
+xwjp1   jp1   vss cparasitic C=6f
+xwjp2   jp2   vss cparasitic C=6f
+xwjp3   jp3   vss cparasitic C=6f
+xwjl0   jl0   vss cparasitic C=6f
+xwjl1   jl1   vss cparasitic C=6f
+xwjl2   jl2   vss cparasitic C=6f
+xwjl3   jl3   vss cparasitic C=6f
 
 * ---------------------------------------------------------------------
 * bank A
