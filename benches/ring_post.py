@@ -15,6 +15,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import johnson_zones  # noqa: E402
+
 STAGES = 9
 STATES = 2 * STAGES
 
@@ -156,6 +159,23 @@ def figures(waves, settle_ns, held_ns):
     return result
 
 
+def zones(waves, settle):
+    """Johnson change zones, in the fine state that the banks read."""
+    time = waves["time"]
+    try:
+        b_p = [waves[f"v(b_p{stage})"] for stage in range(STAGES)]
+        b_n = [waves[f"v(b_n{stage})"] for stage in range(STAGES)]
+        jp = [waves[f"v(jp{bit})"] for bit in range(4)]
+        jl = [waves[f"v(jl{bit})"] for bit in range(4)]
+    except KeyError as error:
+        raise WaveError(f"missing column {error}") from error
+    try:
+        found = johnson_zones.zone_figures(time, b_p, jp, jl, settle=settle, b_n=b_n)
+    except johnson_zones.WaveError as error:
+        raise WaveError(str(error)) from error
+    return {name: found[name] for name in ("jp_zone_lo", "jp_zone_hi", "jl_zone_lo", "jl_zone_hi")}
+
+
 def release_report(waves, events, t_enable):
     """Rail levels of every buffer at enable, and the first states that follow it."""
     half = 0.5 * float(np.max(waves["v(en)"]))
@@ -181,6 +201,7 @@ def main(argv=None):
     try:
         waves = read_waves(path)
         result = figures(waves, args.settle_ns, args.held_ns)
+        result.update(zones(waves, enable_time(waves) + args.settle_ns * 1e-9))
         rails, first = release_report(waves, state_events(waves), enable_time(waves))
     except WaveError as error:
         print(f"ring_post: {error}", file=sys.stderr)

@@ -7,8 +7,8 @@
 * receiver output (hitc mirrors rclk), so their latencies cancel.
 *
 * Wire loads: pd, rst and rstb cross the core (about 60, 50 and 40 um);
-* ga and gb each run past a bank of 17 latches (40 um); every Johnson
-* bit runs from the prescaler to both banks (30 um).
+* ga and gb each run past a bank of 17 latches (40 um). The Johnson
+* bits carry their wire loads in the prescaler.
 
 .subckt core en hit refclk opena openb
 + rclk lrst_n hitc ga gb div
@@ -28,26 +28,19 @@ xring   b_p0 b_p1 b_p2 b_p3 b_p4 b_p5 b_p6 b_p7 b_p8
 +       b_n0 b_n1 b_n2 b_n3 b_n4 b_n5 b_n6 b_n7 b_n8 pd rst rstb vdda vss ring
 
 * ---------------------------------------------------------------------
-* taps: real on buffer 0, identical dummies on every other rail pair
+* taps: real on buffer 0 (c on b_n0 falling, c+9 on b_p0 falling); every
+* other buffer carries a tap load that its rails see as the two taps
 * ---------------------------------------------------------------------
 xtc0    b_p0 b_n0 clkc  pd vdda vss tap
 xth0    b_n0 b_p0 clkh  pd vdda vss tap
-xtc1    b_p1 b_n1 tdc1  pd vdda vss tap
-xth1    b_n1 b_p1 tdh1  pd vdda vss tap
-xtc2    b_p2 b_n2 tdc2  pd vdda vss tap
-xth2    b_n2 b_p2 tdh2  pd vdda vss tap
-xtc3    b_p3 b_n3 tdc3  pd vdda vss tap
-xth3    b_n3 b_p3 tdh3  pd vdda vss tap
-xtc4    b_p4 b_n4 tdc4  pd vdda vss tap
-xth4    b_n4 b_p4 tdh4  pd vdda vss tap
-xtc5    b_p5 b_n5 tdc5  pd vdda vss tap
-xth5    b_n5 b_p5 tdh5  pd vdda vss tap
-xtc6    b_p6 b_n6 tdc6  pd vdda vss tap
-xth6    b_n6 b_p6 tdh6  pd vdda vss tap
-xtc7    b_p7 b_n7 tdc7  pd vdda vss tap
-xth7    b_n7 b_p7 tdh7  pd vdda vss tap
-xtc8    b_p8 b_n8 tdc8  pd vdda vss tap
-xth8    b_n8 b_p8 tdh8  pd vdda vss tap
+xtl1    b_p1 b_n1 pd vdda vss tapload
+xtl2    b_p2 b_n2 pd vdda vss tapload
+xtl3    b_p3 b_n3 pd vdda vss tapload
+xtl4    b_p4 b_n4 pd vdda vss tapload
+xtl5    b_p5 b_n5 pd vdda vss tapload
+xtl6    b_p6 b_n6 pd vdda vss tapload
+xtl7    b_p7 b_n7 pd vdda vss tapload
+xtl8    b_p8 b_n8 pd vdda vss tapload
 
 * ---------------------------------------------------------------------
 * prescaler
@@ -74,14 +67,6 @@ xwrst   rst   vss cparasitic C=10f
 xwrstb  rstb  vss cparasitic C=8f
 xwga    ga    vss cparasitic C=8f
 xwgb    gb    vss cparasitic C=8f
-xwjp0   jp0   vss cparasitic C=6f
-xwjp1   jp1   vss cparasitic C=6f
-xwjp2   jp2   vss cparasitic C=6f
-xwjp3   jp3   vss cparasitic C=6f
-xwjl0   jl0   vss cparasitic C=6f
-xwjl1   jl1   vss cparasitic C=6f
-xwjl2   jl2   vss cparasitic C=6f
-xwjl3   jl3   vss cparasitic C=6f
 
 * ---------------------------------------------------------------------
 * bank A
