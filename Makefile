@@ -8,11 +8,18 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all cells test tdc clean
 
-all: cells logic synth
+all: cells logic synth build/rtl/windows.txt
 
 include rtl/logic.mk
 
 cells: $(NETLISTS)
+
+# the logic's coarse switch points, which the ring bench measures against
+build/rtl/windows.txt: rtl/conv_ctrl.sv rtl/conv_ctrl_windows.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/rtl/windows.vvp -s conv_ctrl_windows $^
+	vvp -n build/rtl/windows.vvp | grep "^first_" > $@
+	@grep -q '^first_jl = ' $@
 
 # xschem wants its user folder and a memory undo stack when many start at once
 build/cells/%.spice: cells/%.sch
@@ -35,3 +42,43 @@ tdc: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------
+# Outside CI: the ring's sf and ff mismatch, the held-bank period shift
+# and the ranges' crossings; each writes its table into docs/records,
+# failures too, for committing
+# ---------------------------------------------------------------------
+RECORDS  := docs/records
+SIM      := signoff sim signoff/birch_tick.toml
+CROSSING := signoff sim signoff/extra/crossings.toml
+
+.PHONY: records ring-mismatch ring-shift crossings
+
+records: ring-mismatch ring-shift crossings
+
+# a run that misses a row still leaves its table, which is the record
+ring-mismatch: all
+	@mkdir -p $(RECORDS)
+	for corner in sf ff; do \
+	  $(SIM) ring --corner $$corner --samples 20 > build/ring-mismatch-$$corner.log 2>&1; \
+	  cp build/signoff/birch_tick.sim.ring/spec/table.md $(RECORDS)/ring-mismatch-$$corner.md || exit 1; \
+	done
+
+ring-shift: all
+	@mkdir -p $(RECORDS)
+	for corner in ff ss; do \
+	  $(SIM) ring_shift --corner $$corner --samples 0 > build/ring-shift-$$corner.log 2>&1; \
+	  grep -h -E '^[a-z_]+ = ' build/signoff/birch_tick.sim.ring_shift/spec/ring_shift/*/post.log \
+	    > $(RECORDS)/ring-shift-$$corner.txt || exit 1; \
+	done
+
+crossings: all
+	@mkdir -p $(RECORDS)
+	for corner in ss_cold ff_hot_low ss_passives_bcs; do \
+	  for bench in ring latch prescaler; do \
+	    $(CROSSING) $$bench --corner $$corner --samples 0 > build/crossing-$$bench-$$corner.log 2>&1; \
+	    grep -s -h -E '^[a-z_]+ = ' build/signoff/crossings.sim.$$bench/spec/$$bench/*/post.log \
+	      build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log > $(RECORDS)/crossing-$$bench-$$corner.txt; \
+	    test -s $(RECORDS)/crossing-$$bench-$$corner.txt || exit 1; \
+	  done; \
+	done

@@ -176,6 +176,43 @@ def zones(waves, settle):
     return {name: found[name] for name in ("jp_zone_lo", "jp_zone_hi", "jl_zone_lo", "jl_zone_hi")}
 
 
+def window_margin(start, end, lo, hi):
+    """Signed clearance of the arc [lo, hi] inside the window [start, end) of the state circle:
+    the smaller distance from a window edge to the arc, negative when the arc leaves the window."""
+    length = (end - start) % STATES
+    before = (lo - start) % STATES
+    after = length - (before + (hi - lo))
+    if before > length:
+        before -= STATES
+    return min(before, after)
+
+
+def coarse_margin(found, first_jp, first_jl, aperture):
+    """Margin of both Johnson zones against the logic's switch points: jp is read in states
+    first_jp .. first_jl - 1, so its own zone must lie in the others, and jl's in those.
+    aperture: the Johnson latches' sampling instant against the fine latches', in states,
+    taken off both sides."""
+    jp = window_margin(first_jl, first_jp, found["jp_zone_lo"], found["jp_zone_hi"])
+    jl = window_margin(first_jp, first_jl, found["jl_zone_lo"], found["jl_zone_hi"])
+    return min(jp, jl) - aperture
+
+
+def read_windows(path):
+    """first_jp and first_jl, the logic's switch points, from the file its build writes."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if line.strip():
+                    name, _, value = line.partition("=")
+                    values[name.strip()] = int(value)
+    except (OSError, ValueError) as error:
+        raise WaveError(f"cannot read the logic's windows from {path}: {error}") from error
+    if "first_jp" not in values or "first_jl" not in values:
+        raise WaveError(f"{path} gives no first_jp and first_jl")
+    return values["first_jp"], values["first_jl"]
+
+
 def release_report(waves, events, t_enable):
     """Rail levels of every buffer at enable, and the first states that follow it."""
     half = 0.5 * float(np.max(waves["v(en)"]))
@@ -196,12 +233,18 @@ def main(argv=None):
                         help="steady state starts this long after enable")
     parser.add_argument("--held-ns", type=float, default=0.0,
                         help="a bank closes this long after enable (0: never)")
+    parser.add_argument("--windows", required=True,
+                        help="the logic's switch points, as its build writes them")
+    parser.add_argument("--aperture-states", type=float, required=True,
+                        help="bound on the Johnson latches' aperture against the fine latches'")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
     try:
         waves = read_waves(path)
         result = figures(waves, args.settle_ns, args.held_ns)
         result.update(zones(waves, enable_time(waves) + args.settle_ns * 1e-9))
+        first_jp, first_jl = read_windows(args.windows)
+        result["coarse_margin_states"] = coarse_margin(result, first_jp, first_jl, args.aperture_states)
         rails, first = release_report(waves, state_events(waves), enable_time(waves))
     except WaveError as error:
         print(f"ring_post: {error}", file=sys.stderr)

@@ -44,7 +44,9 @@ xdut en hit refclk ts_valid
 + v(xdut.xcore.b_n0) v(xdut.xcore.b_n1) v(xdut.xcore.b_n2) v(xdut.xcore.b_n3) v(xdut.xcore.b_n4)
 + v(xdut.xcore.b_n5) v(xdut.xcore.b_n6) v(xdut.xcore.b_n7) v(xdut.xcore.b_n8)
 
-.options klu
+* XSPICE devices cut trtol to 1 unless told, which doubles the time
+* points; xtrtol keeps the truncation tolerance of the analog benches
+.options klu xtrtol=7
 .tran 50p 260n
 .control
 run

@@ -80,7 +80,7 @@ xdut en hit refclk ts_valid
 * ---------------------------------------------------------------------
 * only the vectors written
 * ---------------------------------------------------------------------
-.save i(vdda) v(en) v(hit) v(refclk) v(intent) v(ts_valid) v(ready)
+.save i(vdda) v(vdda) v(en) v(hit) v(refclk) v(intent) v(ts_valid) v(ready)
 + v(ts_offset0) v(ts_offset1) v(ts_offset2) v(ts_offset3) v(ts_offset4) v(ts_offset5) v(ts_offset6)
 + v(ts_offset7) v(ts_offset8) v(ts_offset9) v(ts_offset10) v(ts_offset11) v(ts_offset12) v(ts_offset13)
 + v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7)
@@ -94,7 +94,9 @@ xdut en hit refclk ts_valid
 + v(xdut.xcore.b_n0) v(xdut.xcore.b_n1) v(xdut.xcore.b_n2) v(xdut.xcore.b_n3) v(xdut.xcore.b_n4)
 + v(xdut.xcore.b_n5) v(xdut.xcore.b_n6) v(xdut.xcore.b_n7) v(xdut.xcore.b_n8)
 
-.options klu
+* XSPICE devices cut trtol to 1 unless told, which doubles the time
+* points; xtrtol keeps the truncation tolerance of the analog benches
+.options klu xtrtol=7
 .tran 50p 216n
 .control
 run

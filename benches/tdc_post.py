@@ -14,7 +14,8 @@ Nothing the converter reports is trusted for its own check: CAL must
 equal, within two states, the ring's own state count over eight
 reference periods ending before edge k, counted from the ring's waves at
 bank B's closings; every bank sample that the latches hold must decode
-to the ring's state at its closing, within one state.
+to the ring's state at its closing less the latches' common aperture
+(the median offset of all samples), within one state.
 
 The figure is the larger of the raw error and the part of it that is
 not quantisation, plus one LSB. The quantisation part is read from the
@@ -32,7 +33,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ring_post  # noqa: E402
-from ring_post import STATES, WaveError, crossings, read_waves  # noqa: E402
+from ring_post import STAGES, STATES, WaveError, crossings, read_waves  # noqa: E402
 
 TS_BITS = 14
 CAL_BITS = 16
@@ -40,6 +41,7 @@ MISS_BITS = 8
 CAL_TOLERANCE = 2.0
 SAMPLE_TOLERANCE = 1.0
 READ_DELAY = 0.4e-9
+WAKE_SETTLE = 5e-9
 
 
 def edges(waves, name, direction, level):
@@ -118,18 +120,21 @@ def circular_distance(a, b):
     return min(d, STATES - d)
 
 
-def check_samples(waves, events, bank, level):
-    """Every sample a bank holds decodes to the ring's state at its closing."""
+def signed_offset(a, b):
+    """a - b on the state circle, in -9 .. 8."""
+    return (a - b + STAGES) % STATES - STAGES
+
+
+def bank_offsets(waves, events, bank, level):
+    """(closing time, decoded state - ring state) of every sample a bank holds long enough to read."""
     gate = f"v(g{bank})"
     closes = edges(waves, gate, -1, level)
     opens = edges(waves, gate, 1, level)
-    checked = 0
+    found = []
     for t_close in closes:
         t_read = t_close + READ_DELAY
         later_opens = opens[opens > t_close]
-        if len(later_opens) and later_opens[0] < t_read:
-            continue
-        if t_read > waves["time"][-1]:
+        if (len(later_opens) and later_opens[0] < t_read) or t_read > waves["time"][-1]:
             continue
         try:
             truth = state_at(events, t_close)
@@ -137,11 +142,24 @@ def check_samples(waves, events, bank, level):
             continue
         bits = [1 if level_at(waves, f"v(q{bank}{i})", t_read) > level else 0 for i in range(9)]
         decoded = ring_post.decode(bits)
-        if decoded < 0 or truth < 0 or circular_distance(decoded, truth) > SAMPLE_TOLERANCE:
-            raise WaveError(f"bank {bank} sample at {t_close * 1e9:.3f} ns reads state {decoded} "
-                            f"where the ring was in state {truth}")
-        checked += 1
-    return checked
+        if decoded < 0 or truth < 0:
+            raise WaveError(f"bank {bank} sample at {t_close * 1e9:.3f} ns reads no valid state")
+        found.append((t_close, signed_offset(decoded, truth)))
+    return found
+
+
+def check_samples(waves, events, level):
+    """Every held sample of both banks decodes to the ring's state at its bank's closing, less
+    the latches' common aperture: no sample may stray more than one state from the others."""
+    found = bank_offsets(waves, events, "a", level) + bank_offsets(waves, events, "b", level)
+    if not found:
+        raise WaveError("no held bank sample to check")
+    common = int(np.median([offset for _, offset in found]))
+    for t_close, offset in found:
+        if abs(signed_offset(offset, common)) > SAMPLE_TOLERANCE:
+            raise WaveError(f"bank sample at {t_close * 1e9:.3f} ns reads {offset:+d} states from the "
+                            f"ring where the others read {common:+d}")
+    return len(found), common
 
 
 def frame_counts(events, t_gb, k_close):
@@ -155,8 +173,11 @@ def frame_counts(events, t_gb, k_close):
 
 
 def bank_b_margins(waves, level):
-    """Capture edge (rclk falling) to the next change of a bank-B output; bank B open time."""
+    """Capture edge (rclk falling) to the next change of a bank-B output; bank B open time.
+    Captures within 5 ns of a wake's start or end are left out: sleep clamps the outputs."""
     t_capture = edges(waves, "v(rclk)", -1, level)
+    awake = [(start + WAKE_SETTLE, end - WAKE_SETTLE) for start, end in wakes(waves, level)]
+    t_capture = np.array([t for t in t_capture if any(a < t < b for a, b in awake)])
     t_open = edges(waves, "v(gb)", 1, level)
     t_close = edges(waves, "v(gb)", -1, level)
     changes = np.sort(np.concatenate([crossings(waves["time"], waves[f"v(qb{i})"], level)[0]
@@ -259,7 +280,7 @@ def main(argv=None):
         half = 0.5 * vdd
         results = stamps(waves, args.latency, args.period_ns * 1e-9, args.multiple, vdd)
         events = ring_post.state_events(waves)
-        checked = check_samples(waves, events, "a", half) + check_samples(waves, events, "b", half)
+        checked, aperture = check_samples(waves, events, half)
         expected = misses_expected(waves, half)
         misses = misses_counted(waves, half)
         if misses != expected:
@@ -276,8 +297,9 @@ def main(argv=None):
     print(f"stamps = {len(results)}")
     print(f"misses = {misses}")
     print(f"samples_checked = {checked}")
-    print(f"bankb_reopen_ns = {reopen:.4f}")
-    print(f"bankb_open_ns = {open_time:.4f}")
+    print(f"bank_aperture_states = {aperture}")
+    print(f"bankb_reopen_ns = {reopen * 1e9:.4f}")
+    print(f"bankb_open_ns = {open_time * 1e9:.4f}")
     print(f"raw_err_lsb = {max(abs(r['error_lsb']) for r in results):.4f}")
     print(f"ts_err_lsb = {figure(results):.4f}")
     return 0

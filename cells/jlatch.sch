@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ======================================================================
-* jlatch.sch : Johnson bit sampling latch
+* jlatch.sch : Johnson bit latch, transparent while g high
 * ======================================================================
 }
 G {}
@@ -8,157 +8,156 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=d}
-C {ipin.sym} -400 -560 0 0 {name=p2 lab=g}
-C {opin.sym} -400 -520 0 0 {name=p3 lab=q}
-C {ipin.sym} -400 -480 0 0 {name=p4 lab=pd}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=MPH l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -590 0 0 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 180 -560 0 1 {name=l2 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 220 -530 0 0 {name=l3 sig_type=std_logic lab=vh}
-C {lab_pin.sym} 220 -560 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {shared pd header; a floating rail draws nothing asleep} 280 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -560 0 0 {name=MP1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 -590 0 0 {name=l5 sig_type=std_logic lab=vh}
-C {lab_pin.sym} 600 -560 0 1 {name=l6 sig_type=std_logic lab=d}
-C {lab_pin.sym} 640 -530 0 0 {name=l7 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 640 -560 0 0 {name=l8 sig_type=std_logic lab=vdda}
-T {wide: rises early on a falling rail} 700 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -560 0 0 {name=MN1p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -590 0 0 {name=l9 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1020 -560 0 1 {name=l10 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1060 -530 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -560 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {narrow: skewed, 0.15 V rail low} 1120 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -560 0 0 {name=MC1p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -590 0 0 {name=l13 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1440 -560 0 1 {name=l14 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1480 -530 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 -560 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {ap low in pd} 1540 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -340 0 0 {name=MNGn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 0 {name=l17 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 180 -340 0 1 {name=l18 sig_type=std_logic lab=g}
-C {lab_pin.sym} 220 -310 0 0 {name=l19 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 220 -340 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {g on top: the held node never sees the input} 280 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -340 0 0 {name=MNAn l=0.18u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 -370 0 0 {name=l21 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 600 -340 0 1 {name=l22 sig_type=std_logic lab=d}
-C {lab_pin.sym} 640 -310 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 -340 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {weak, matches the latch aperture} 700 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -340 0 0 {name=MNXn l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -370 0 0 {name=l25 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 1020 -340 0 1 {name=l26 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1060 -310 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -340 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {hold pair, acts only while g is low} 1120 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -340 0 0 {name=MPGn l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -370 0 0 {name=l29 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1440 -340 0 1 {name=l30 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1480 -310 0 0 {name=l31 sig_type=std_logic lab=un}
-C {lab_pin.sym} 1480 -340 0 0 {name=l32 sig_type=std_logic lab=vdda}
-T {pull-up only releases: small} 1540 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -120 0 0 {name=MPAn l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -150 0 0 {name=l33 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 180 -120 0 1 {name=l34 sig_type=std_logic lab=d}
-C {lab_pin.sym} 220 -90 0 0 {name=l35 sig_type=std_logic lab=un}
-C {lab_pin.sym} 220 -120 0 0 {name=l36 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -120 0 0 {name=MPXn l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 -150 0 0 {name=l37 sig_type=std_logic lab=un}
-C {lab_pin.sym} 600 -120 0 1 {name=l38 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 640 -90 0 0 {name=l39 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 640 -120 0 0 {name=l40 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -120 0 0 {name=MNGp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -150 0 0 {name=l41 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1020 -120 0 1 {name=l42 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1060 -90 0 0 {name=l43 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1060 -120 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -120 0 0 {name=MNAp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -150 0 0 {name=l45 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1440 -120 0 1 {name=l46 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1480 -90 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 -120 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNXp l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 0 {name=l49 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 180 100 0 1 {name=l50 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 220 130 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 100 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MPGp l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 70 0 0 {name=l53 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 600 100 0 1 {name=l54 sig_type=std_logic lab=g}
-C {lab_pin.sym} 640 130 0 0 {name=l55 sig_type=std_logic lab=up}
-C {lab_pin.sym} 640 100 0 0 {name=l56 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 100 0 0 {name=MPAp l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 70 0 0 {name=l57 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 100 0 1 {name=l58 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1060 130 0 0 {name=l59 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1060 100 0 0 {name=l60 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 100 0 0 {name=MPXp l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 70 0 0 {name=l61 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1440 100 0 1 {name=l62 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 1480 130 0 0 {name=l63 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1480 100 0 0 {name=l64 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=MNFp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 290 0 0 {name=l65 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 180 320 0 1 {name=l66 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 220 350 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 320 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {pd pulls yp low, so q is low} 280 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 320 0 0 {name=MNFn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 290 0 0 {name=l69 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 600 320 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 350 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 320 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {off twin, yn loads as yp} 700 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 320 0 0 {name=MPBp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 0 {name=l73 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 320 0 1 {name=l74 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1060 350 0 0 {name=l75 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1060 320 0 0 {name=l76 sig_type=std_logic lab=vdda}
-T {buffer keeps the q load off the core} 1120 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 320 0 0 {name=MNBp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 290 0 0 {name=l77 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1440 320 0 1 {name=l78 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1480 350 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 320 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MPOp l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 510 0 0 {name=l81 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 180 540 0 1 {name=l82 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 220 570 0 0 {name=l83 sig_type=std_logic lab=q}
-C {lab_pin.sym} 220 540 0 0 {name=l84 sig_type=std_logic lab=vdda}
-T {drives the wire} 280 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=MNOp l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 510 0 0 {name=l85 sig_type=std_logic lab=q}
-C {lab_pin.sym} 600 540 0 1 {name=l86 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 640 570 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 540 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 540 0 0 {name=MPBn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 510 0 0 {name=l89 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 540 0 1 {name=l90 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 1060 570 0 0 {name=l91 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1060 540 0 0 {name=l92 sig_type=std_logic lab=vdda}
-T {twin buffer} 1120 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 540 0 0 {name=MNBn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 510 0 0 {name=l93 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1440 540 0 1 {name=l94 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 1480 570 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 540 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=MPOn l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 730 0 0 {name=l97 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 180 760 0 1 {name=l98 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 220 790 0 0 {name=l99 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 220 760 0 0 {name=l100 sig_type=std_logic lab=vdda}
-T {unloaded twin: same Miller on yn} 280 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 760 0 0 {name=MNOn l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 730 0 0 {name=l101 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 600 760 0 1 {name=l102 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 640 790 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 760 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 760 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 730 0 0 {name=l105 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1040 790 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire to the logic, estimate} 1120 700 0 0 0.2 0.2 {}
+T {jlatch: static latch for one Johnson bit, of the fine latch's own kind} 40 -760 0 0 0.4 0.4 {}
+T {d, delayed through two inverters (one N and one P edge, as the fine latch front end) and its inverse set y, yb through NMOS writes} 40 -710 0 0 0.22 0.22 {}
+T {g high: the tail lets the writes flip the keeper and q follows d; g falling: the tail opens, the keeper holds} 40 -680 0 0 0.22 0.22 {}
+T {every node is driven by a static gate, so nothing floats in power-down (pd is not needed)} 40 -650 0 0 0.22 0.22 {}
+C {ipin.sym} 40 -265 0 0 {name=p1 lab=d}
+C {ipin.sym} 40 60 0 0 {name=p2 lab=g}
+C {opin.sym} 1840 -265 0 0 {name=p3 lab=q}
+C {ipin.sym} 40 100 0 0 {name=p4 lab=pd}
+T {pd: unused, for the bank pin order} 60 120 0 0 0.16 0.16 {}
+C {iopin.sym} 40 -560 0 0 {name=p5 lab=vdda}
+C {iopin.sym} 40 -520 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -330 0 0 {name=MAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 250 -330 2 0 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 -380 1 0 {name=l2 sig_type=std_logic lab=vdda}
+T {2x N: even db edges} 250 -294 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MAN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 250 -200 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -150 3 0 {name=l4 sig_type=std_logic lab=vss}
+T {minimum} 250 -164 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -330 0 0 {name=MBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 -330 2 0 {name=l5 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 400 -380 1 0 {name=l6 sig_type=std_logic lab=vdda}
+T {as MAP} 430 -294 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=MBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 -200 2 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 -150 3 0 {name=l8 sig_type=std_logic lab=vss}
+T {minimum} 430 -164 0 0 0.16 0.16 {}
+C {lab_wire.sym} 260 -265 0 0 {name=lw1 sig_type=std_logic lab=db}
+C {lab_wire.sym} 480 -265 0 0 {name=lw2 sig_type=std_logic lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -230 0 0 {name=MWp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 790 -230 2 0 {name=l9 sig_type=std_logic lab=vss}
+T {writes win over the keeper} 790 -194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -90 0 0 {name=MWn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 790 -90 2 0 {name=l10 sig_type=std_logic lab=vss}
+T {as MWp} 790 -54 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MT l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 810 0 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 50 3 0 {name=l12 sig_type=std_logic lab=vss}
+T {tail: writes only while g high} 810 36 0 0 0.16 0.16 {}
+C {lab_pin.sym} 720 0 0 0 {name=l13 sig_type=std_logic lab=g}
+C {lab_wire.sym} 780 -150 0 0 {name=lw3 sig_type=std_logic lab=t}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MKPp l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 950 -300 2 0 {name=l14 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 920 -350 1 0 {name=l15 sig_type=std_logic lab=vdda}
+T {weak, long: writes win} 950 -264 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=MKNp l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 950 -180 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -130 3 0 {name=l17 sig_type=std_logic lab=vss}
+T {weak, long: writes win} 950 -144 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -300 0 0 {name=MKPn l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1110 -300 2 0 {name=l18 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1080 -350 1 0 {name=l19 sig_type=std_logic lab=vdda}
+T {as MKPp} 1110 -264 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -180 0 0 {name=MKNn l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1110 -180 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 -130 3 0 {name=l21 sig_type=std_logic lab=vss}
+T {as MKNp} 1110 -144 0 0 0.16 0.16 {}
+C {lab_wire.sym} 960 -240 0 0 {name=lw4 sig_type=std_logic lab=y}
+C {lab_wire.sym} 1000 -120 0 0 {name=lw5 sig_type=std_logic lab=yb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -330 0 0 {name=MQP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1630 -330 2 0 {name=l22 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1600 -380 1 0 {name=l23 sig_type=std_logic lab=vdda}
+T {drives the q wire} 1630 -294 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -200 0 0 {name=MQN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1630 -200 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 -150 3 0 {name=l25 sig_type=std_logic lab=vss}
+T {half MQP: even q edges} 1630 -164 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1780 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1780 -150 3 0 {name=l26 sig_type=std_logic lab=vss}
+T {wire to the logic, estimate} 1800 -190 0 0 0.16 0.16 {}
+N 220 -330 250 -330 {lab=vdda}
+N 220 -360 220 -380 {lab=vdda}
+N 220 -200 250 -200 {lab=vss}
+N 220 -170 220 -150 {lab=vss}
+N 400 -330 430 -330 {lab=vdda}
+N 400 -360 400 -380 {lab=vdda}
+N 400 -200 430 -200 {lab=vss}
+N 400 -170 400 -150 {lab=vss}
+N 40 -265 160 -265 {lab=d}
+N 160 -330 160 -265 {lab=d}
+N 160 -265 160 -200 {lab=d}
+N 160 -330 180 -330 {lab=d}
+N 160 -200 180 -200 {lab=d}
+N 220 -300 220 -265 {lab=db}
+N 220 -265 220 -230 {lab=db}
+N 220 -265 300 -265 {lab=db}
+N 300 -265 340 -265 {lab=db}
+N 340 -330 340 -265 {lab=db}
+N 340 -265 340 -200 {lab=db}
+N 340 -330 360 -330 {lab=db}
+N 340 -200 360 -200 {lab=db}
+N 400 -300 400 -265 {lab=x}
+N 400 -265 400 -230 {lab=x}
+N 400 -265 600 -265 {lab=x}
+N 600 -265 600 -230 {lab=x}
+N 600 -230 720 -230 {lab=x}
+N 300 -265 300 -90 {lab=db}
+N 300 -90 720 -90 {lab=db}
+N 760 -230 790 -230 {lab=vss}
+N 760 -90 790 -90 {lab=vss}
+N 780 0 810 0 {lab=vss}
+N 780 30 780 50 {lab=vss}
+N 740 0 720 0 {lab=g}
+N 760 -200 780 -200 {lab=t}
+N 780 -200 780 -60 {lab=t}
+N 760 -60 780 -60 {lab=t}
+N 780 -60 780 -30 {lab=t}
+N 920 -300 950 -300 {lab=vdda}
+N 920 -330 920 -350 {lab=vdda}
+N 920 -180 950 -180 {lab=vss}
+N 920 -150 920 -130 {lab=vss}
+N 1080 -300 1110 -300 {lab=vdda}
+N 1080 -330 1080 -350 {lab=vdda}
+N 1080 -180 1110 -180 {lab=vss}
+N 1080 -150 1080 -130 {lab=vss}
+N 760 -260 800 -260 {lab=y}
+N 800 -260 800 -240 {lab=y}
+N 800 -240 920 -240 {lab=y}
+N 920 -270 920 -240 {lab=y}
+N 920 -240 920 -210 {lab=y}
+N 920 -240 960 -240 {lab=y}
+N 960 -240 1000 -240 {lab=y}
+N 1000 -300 1000 -240 {lab=y}
+N 1000 -240 1000 -180 {lab=y}
+N 1000 -300 1040 -300 {lab=y}
+N 1000 -180 1040 -180 {lab=y}
+N 1080 -270 1080 -240 {lab=yb}
+N 1080 -240 1080 -210 {lab=yb}
+N 1080 -240 1120 -240 {lab=yb}
+N 1120 -240 1120 -120 {lab=yb}
+N 760 -120 860 -120 {lab=yb}
+N 860 -120 1000 -120 {lab=yb}
+N 1000 -120 1120 -120 {lab=yb}
+N 860 -120 860 -180 {lab=yb}
+N 860 -180 860 -300 {lab=yb}
+N 860 -300 880 -300 {lab=yb}
+N 860 -180 880 -180 {lab=yb}
+N 1600 -330 1630 -330 {lab=vdda}
+N 1600 -360 1600 -380 {lab=vdda}
+N 1600 -200 1630 -200 {lab=vss}
+N 1600 -170 1600 -150 {lab=vss}
+N 1000 -300 1000 -480 {lab=y}
+N 1000 -480 1540 -480 {lab=y}
+N 1540 -480 1540 -330 {lab=y}
+N 1540 -330 1540 -200 {lab=y}
+N 1540 -330 1560 -330 {lab=y}
+N 1540 -200 1560 -200 {lab=y}
+N 1600 -300 1600 -265 {lab=q}
+N 1600 -265 1600 -230 {lab=q}
+N 1600 -265 1780 -265 {lab=q}
+N 1780 -265 1840 -265 {lab=q}
+N 1780 -265 1780 -230 {lab=q}
+N 1780 -170 1780 -150 {lab=vss}

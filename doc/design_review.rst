@@ -6,7 +6,8 @@ Design review
 =============
 
 The plan was reviewed twice against the specification before circuit work: a first round (R1 to R13)
-and a second reading of the plan (C1 to C5). Each finding below was worked as a concrete failing case, the
+and a second reading of the plan (C1 to C5). The first whole-circuit cut was then reviewed by reading its
+netlists, logic and benches and by short runs at tt, ff and sf (W1 to W18). Each finding below was worked as a concrete failing case, the
 plan was changed, and the test or run named in the last column covers it. "Exists" says whether that
 test or run is in the project now.
 
@@ -90,4 +91,79 @@ The second reading found five cases in the plan. Each is listed with its disposi
 | C5  | A one-bit hit flag could not record a second | high     | A Gray-coded counter of HIT edges in the     | Logic bench (several edges while armed);   | yes     |
 |     | hit, so MISS undercounted.                   |          | logic, reset only while EN is low, replaces  | ``tdc`` MISS count per wake.               |         |
 |     |                                              |          | the flag; unstamped edges add to MISS.       |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+
+Review of the first whole-circuit cut
+-------------------------------------
+
+The third table lists each finding on the first whole-circuit cut with its fix and coverage.
+
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| ID  | Failing case                                 | Severity | Fix                                          | Test or run                                | Exists  |
++=====+==============================================+==========+==============================================+============================================+=========+
+| W1  | The coarse windows sat where the Johnson     | high     | Logic windows placed from the measured jp    | ``ring`` prints both zones and             | yes     |
+|     | bits change (lag 13 to 16.6 states, not 1.5  |          | and jl zones (parameters in tenths of a      | ``coarse_margin_states`` (row              |         |
+|     | to 3.5).                                     |          | state); TSPC and clock paths narrowed the    | ``coarse_margin``); ``prescaler`` bench;   |         |
+|     |                                              |          | zones to under 1.3 states.                   | logic bench with separate zones.           |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W2  | One whole-circuit corner cost over two hours | high     | Pseudo-NMOS latches, 12-device Johnson       | CPU time of each ``tdc`` run in the        | yes     |
+|     | (1532 devices, 620 ns).                      |          | latches, tap loads; the bench length follows | README.                                    |         |
+|     |                                              |          | the logic's timing; ``xtrtol=7`` keeps the   |                                            |         |
+|     |                                              |          | analog time step of the other benches.       |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W3  | The sampling latches were static CMOS, not   | medium   | Pseudo-NMOS latch with one pair of           | ``latch`` bench (aperture, tracking,       | yes     |
+|     | pseudo-NMOS.                                 |          | long-channel loads gated by pd; static       | current, clamp); ``ring``, ``tdc``.        |         |
+|     |                                              |          | Johnson latch.                               |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W4  | The timestamp measurement trusted CAL and    | high     | CAL checked against the ring's own state     | ``tests/test_tdc_post.py`` (CAL one ring   | yes     |
+|     | matched stamps to the nearest HIT edge.      |          | count; every held bank sample decoded        | cycle off, a stamp of another hit, a wrong |         |
+|     |                                              |          | against the ring; stamps matched to the      | bank sample).                              |         |
+|     |                                              |          | bench's marked hits in order.                |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W5  | Bank B reopened on the edge that captures    | high     | openb from the logic after the capture edge. | ``tdc`` prints ``bankb_reopen_ns``.        | yes     |
+|     | it.                                          |          |                                              |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W6  | Core-level wires carried no load.            | medium   | cparasitic on pd, rst, rstb, ga, gb, the     | ``ring``, ``tdc``.                         | yes     |
+|     |                                              |          | Johnson bits and every logic input, each     |                                            |         |
+|     |                                              |          | estimate stated in the netlist.              |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W7  | The ring started before its reset was        | medium   | pd and rst fall together in the enable       | ``ring`` prints the rails at release and   | yes     |
+|     | released.                                    |          | buffer.                                      | the first states.                          |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W8  | The logic was larger, deeper and slower than | high     | Calibration in frames, edge encoder, L and   | Logic bench; ``tdc``; the flow's slack     | partly  |
+|     | the job (L = 20).                            |          | dead time shortened.                         | rows (flow not built).                     |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W9  | CI ran 46 minutes.                           | medium   | Lean core and a 10 ns awake window in        | CI times in the README.                    | yes     |
+|     |                                              |          | ``ring``.                                    |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W10 | The extracted ring may miss 50 ps at ss.     | high     | Ring core drawn first and its extraction     | ``lsb`` on the extracted ring (layout not  | no      |
+|     |                                              |          | ratio measured.                              | built).                                    |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W11 | A new user's first command failed (no        | medium   | ``make test`` installs requirements.txt;     | Both commands in a fresh clone with an     | yes     |
+|     | pytest; main job over its bound).            |          | ``make tdc`` runs one corner.                | empty HOME.                                |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W12 | Power-down was measured without a prior      | medium   | ``standby`` wakes, stamps one hit, then      | ``standby``.                               | yes     |
+|     | wake.                                        |          | sleeps.                                      |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W13 | One fixed window had almost no room.         | high     | Zones narrowed and their gaps balanced by    | Rows ``coarse_margin`` and                 | yes     |
+|     |                                              |          | the copy clock's trim; margin a gated row.   | ``coarse_margin_mismatch``; sf and ff      |         |
+|     |                                              |          |                                              | mismatch outside CI (``make                |         |
+|     |                                              |          |                                              | ring-mismatch``).                          |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W14 | L <= 12 could not be met with calibration    | high     | Calibration in frames of eight reference     | Logic bench (frames across the wrap, a hit | yes     |
+|     | after the hit.                               |          | cycles; a stamp uses the last frame          | in the first cycle after READY); ``tdc``.  |         |
+|     |                                              |          | completed before its edge.                   |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W15 | The bench could not fit 300 ns or 25 CPU     | medium   | Two runs of four hits each (``wake`` = 1,    | CPU time of each ``tdc`` run at ff in the  | yes     |
+|     | minutes at ff.                               |          | 2).                                          | README.                                    |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W16 | The power plan broke 7 mW.                   | high     | Long-channel latch loads (0.29 mW for 18),   | ``tdc`` prints analog, logic and total     | yes     |
+|     |                                              |          | leaner logic.                                | power.                                     |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W17 | Reopen after capture had no edge to come     | high     | Margins bounded both ways, printed.          | ``tdc`` prints ``bankb_reopen_ns`` and     | yes     |
+|     | from.                                        |          |                                              | ``bankb_open_ns``.                         |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W18 | The core had no operating point in some      | medium   | Every node behind a pd header held by a      | ``make ring-mismatch`` (20 samples at sf   | partly  |
+|     | mismatch samples at ff.                      |          | device on pd (latch, tap, tap load, TSPC,    | and ff).                                   |         |
+|     |                                              |          | enable buffer).                              |                                            |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+

@@ -16,22 +16,28 @@ yosys read_liberty -lib $liberty
 yosys read_verilog -sv rtl/conv_ctrl.sv
 yosys hierarchy -check -top conv_ctrl
 yosys proc
-yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr
 
-# flatten leaves the kept cells (bank hold gates, clock gates) whole until
-# they are mapped, so that no optimisation moves a bank input or a clock
-# past them
+# the one latch is the enable latch of the gate that takes bank B on bank
+# A's closing; no other process may infer one
+yosys select -assert-none t:\$adlatch t:\$dlatchsr
+yosys select -assert-count 1 t:\$dlatch
+yosys select -assert-count 1 conv_ctrl_latch_gate/t:\$dlatch
+
+# flatten leaves the kept cells (input pass gates, clock gates) whole
+# until they are mapped, so that no optimisation moves a bank input or a
+# clock past them
 yosys flatten
 
 # ---------------------------------------------------------------------
 # Generic synthesis; clock gates are in the RTL, from plain cells
 # ---------------------------------------------------------------------
 
-yosys synth -top conv_ctrl
+yosys synth -top conv_ctrl -noshare
 yosys opt_clean
 
-# the library's only flop has an active-low reset and a rising clock
-yosys dfflegalize -cell \$_DFF_PN0_ 01 -mince 99999
+# the library's flop has an active-low reset and a rising clock; its
+# latch is transparent while the gate is high
+yosys dfflegalize -cell \$_DFF_PN0_ 01 -cell \$_DLATCH_P_ x -mince 99999
 # one clock inverter a net, not one a register
 yosys opt_merge
 
@@ -51,9 +57,10 @@ yosys setundef -zero
 yosys opt_clean -purge
 
 yosys check -assert
-yosys select -assert-none t:\$_DLATCH_*
+yosys select -assert-none t:\$_DLATCH_* t:\$_DFF_*
+yosys select -assert-count 1 t:sg13g2_dlhq_1
 # none of the kit's dont_use cells
-yosys select -assert-none t:sg13g2_lgcp_1 t:sg13g2_slgcp_1 t:sg13g2_sdfbbp_1 t:sg13g2_sighold
+yosys select -assert-none t:sg13g2_lgcp_1 t:sg13g2_slgcp_1 t:sg13g2_sdfbbp_1 t:sg13g2_sighold t:sg13g2_dfrbp_2
 yosys stat -liberty $liberty
 
 file mkdir [file dirname $netlist]

@@ -5,7 +5,12 @@
 `timescale 1ns / 1ps
 
 module conv_ctrl #(
-  parameter int LAMBDA = 10            // Johnson copy lag in quarter states (2.5), 6 to 14
+  // Johnson change zones as the logic sees them: earliest and latest fine
+  // state F in tenths of a state, LAST below FIRST for a zone that wraps
+  parameter int JP_ZONE_FIRST = 140,
+  parameter int JP_ZONE_LAST  = 176,
+  parameter int JL_ZONE_FIRST = 45,
+  parameter int JL_ZONE_LAST  = 81
 ) (
   input  logic        rclk,
   input  logic        lrst_n,
@@ -27,35 +32,71 @@ module conv_ctrl #(
 );
 
   // -------------------------------------------------------------------
-  // Constants
+  // Coarse windows from the zones
   // -------------------------------------------------------------------
 
-  // TS_VALID rises on rclk edge k+20 for a hit stamped against reference
-  // edge k: k is settled by edge k+6, the time of arrival is taken on edge
-  // k+8, sample k+8 is decoded on edge k+10, D is taken on edge k+12, and
-  // six division steps follow on edges k+14 to k+19.
+  // Tenths of a state on a circle of 180, laid out from the jp zone on:
+  // jp zone, gap, jl zone, gap. jp is read from a switch point in the gap
+  // after its own zone, jl from one in the gap after its zone, each on the
+  // whole state farthest from both zones.
+  localparam int TURN = 180;
 
-  // The jp window is the nine states [F0, F0+8] centred between the
-  // jp change (1+lambda) and the jl change (10+lambda); F0 = floor(lambda+6).
-  // Code bit F0-1 is high in exactly those nine states.
-  localparam int WINDOW_BIT = (LAMBDA + 24) / 4 - 1;
+  function automatic int unwrapped(input int first, input int last);
+    unwrapped = (last < first) ? last + TURN : last;
+  endfunction
 
-  if (LAMBDA < 6 || LAMBDA > 14) begin : g_lambda_range
-    $error("LAMBDA out of range (1.5 to 3.5 states)");
+  function automatic int not_before(input int point, input int reference);
+    not_before = point;
+    while (not_before < reference) not_before = not_before + TURN;
+  endfunction
+
+  function automatic int clearance(input int point, input int low, input int high);
+    clearance = (point - low < high - point) ? point - low : high - point;
+  endfunction
+
+  function automatic int switch_point(input int low, input int high);
+    int a;
+    a = ((low + high) / 20) * 10;
+    if (a + 10 <= high && clearance(a + 10, low, high) > clearance(a, low, high))
+      a = a + 10;
+    switch_point = a;
+  endfunction
+
+  localparam int JP_LAST   = unwrapped(JP_ZONE_FIRST, JP_ZONE_LAST);
+  localparam int JL_FIRST  = not_before(JL_ZONE_FIRST, JP_LAST);
+  localparam int JL_LAST   = JL_FIRST + unwrapped(JL_ZONE_FIRST, JL_ZONE_LAST) - JL_ZONE_FIRST;
+  localparam int JP_NEXT   = JP_ZONE_FIRST + TURN;
+
+  localparam int SWITCH_JP = switch_point(JP_LAST, JL_FIRST);
+  localparam int SWITCH_JL = switch_point(JL_LAST, JP_NEXT);
+  localparam int MARGIN_JP = clearance(SWITCH_JP, JP_LAST, JL_FIRST);
+  localparam int MARGIN_JL = clearance(SWITCH_JL, JL_LAST, JP_NEXT);
+
+  localparam int FIRST_JP  = (SWITCH_JP / 10) % 18;    // first state read on jp
+  localparam int FIRST_JL  = (SWITCH_JL / 10) % 18;    // first state read on jl
+  localparam int JP_STATES = (FIRST_JL - FIRST_JP + 18) % 18;
+
+  // jl copies the count jp set before jl's own clock edge, so it reads
+  // one cycle behind where its zone comes round before jp's
+  localparam int LATE_JL   = (JL_ZONE_FIRST < JP_ZONE_FIRST) ? 1 : 0;
+
+  if (JP_ZONE_FIRST < 0 || JP_ZONE_FIRST >= TURN || JP_ZONE_LAST < 0 || JP_ZONE_LAST >= TURN ||
+      JL_ZONE_FIRST < 0 || JL_ZONE_FIRST >= TURN || JL_ZONE_LAST < 0 || JL_ZONE_LAST >= TURN)
+  begin : g_zone_range
+    $error("zone edges lie outside 0 to 179 tenths of a state");
   end
 
-  // C counts modulo 32, so N = 8C + J spans 256 ring cycles, 4608 states:
-  // D (eight reference periods) stays below 4096 states at any LSB above
-  // 7.8 ps, and every other difference is within a few periods.
-  localparam int COUNT_BITS = 5;
+  if (JL_LAST >= JP_NEXT || JP_STATES == 0) begin : g_zone_overlap
+    $error("the jp and jl zones overlap or leave no window");
+  end
+
+  if (MARGIN_JL < 15 || MARGIN_JP < 15) begin : g_zone_margin
+    $error("a zone edge lies nearer than 1.5 states to a switch point");
+  end
 
   // -------------------------------------------------------------------
   // Sample decoding
   // -------------------------------------------------------------------
-
-  // A raw sample is {C Gray, C'[0], J copy, code} (19 bits). Only the
-  // Johnson copy that the voted code bit F0-1 selects is kept: jp in its
-  // window, jl elsewhere. The rest is decoded when a stamp needs it.
 
   // Bubble correction: majority of each bit and its circular neighbours,
   // complemented across the wrap
@@ -66,91 +107,117 @@ module conv_ctrl #(
       vote[i] = (x[i] & x[i+1]) | (x[i] & x[i+2]) | (x[i+1] & x[i+2]);
   endfunction
 
+  // Edge encoder: F = k (1..8) at a falling edge between bits k-1 and k,
+  // 9 + k at a rising one, 9 with all bits high and 0 with none
+  function automatic logic [4:0] fine_state(input logic [8:0] m);
+    fine_state = (m[0] && m[8]) ? 5'd9 : 5'd0;
+    for (int k = 1; k < 9; k++) begin
+      if (m[k-1] && !m[k]) fine_state = fine_state | 5'(k);
+      if (!m[k-1] && m[k]) fine_state = fine_state | 5'(9 + k);
+    end
+  endfunction
+
+  // jp in states FIRST_JP .. FIRST_JL-1. Bit j of {~m, m} is high in
+  // states j+1 .. j+9, so one bit selects nine states and two any other
+  // number.
+  function automatic logic read_jp(input logic [8:0] m);
+    logic [17:0] x;
+    x = {~m, m};
+    if (JP_STATES == 9)
+      read_jp = x[(FIRST_JP + 17) % 18];
+    else if (JP_STATES < 9)
+      read_jp = x[(FIRST_JP + 17) % 18] & x[(FIRST_JL + 8) % 18];
+    else
+      read_jp = x[(FIRST_JP + 17) % 18] | x[(FIRST_JL + 8) % 18];
+  endfunction
+
   // Johnson 0000 0001 0011 0111 1111 1110 1100 1000 to 0..7
   function automatic logic [2:0] johnson_index(input logic [3:0] j);
     johnson_index = {j[3], j[1] ^ j[3], ^j};
   endfunction
 
-  // {J copy, code} of a held bank, from its code and both Johnson copies
-  function automatic logic [12:0] bank_word(input logic [8:0] q, input logic [7:0] j);
-    logic [8:0] m;
-    m = vote(q);
-    bank_word = {m[WINDOW_BIT] ? j[3:0] : j[7:4], q};
-  endfunction
-
-  // F from the voted code: the count of ones in the first half of the
-  // ring cycle, 18 less it in the second. Tabulated for all 512 codes, so
-  // that synthesis finds a shallow network rather than an adder tree.
-  function automatic logic [4:0] fine_rule(input logic [8:0] m);
-    logic [3:0] ones;
-    ones = '0;
-    for (int i = 0; i < 9; i++)
-      ones = ones + {3'b0, m[i]};
-    if (m[0])
-      fine_rule = {1'b0, ones};
-    else if (ones == 4'd0)
-      fine_rule = 5'd0;
-    else
-      fine_rule = 5'd18 - {1'b0, ones};
-  endfunction
-
-  function automatic logic [2559:0] fine_table();
-    for (int i = 0; i < 512; i++)
-      fine_table[5 * i +: 5] = fine_rule(9'(i));
-  endfunction
-
-  localparam logic [2559:0] FINE_TABLE = fine_table();
-
-  function automatic logic [4:0] fine_state(input logic [8:0] m);
-    fine_state = FINE_TABLE[5 * m +: 5];
-  endfunction
-
-  function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] g);
-    for (int i = 0; i < COUNT_BITS; i++)
+  function automatic logic [4:0] gray_to_binary(input logic [4:0] g);
+    for (int i = 0; i < 5; i++)
       gray_to_binary[i] = ^(g >> i);
   endfunction
 
-  // State count {N, F}: N = 8n + J (8 bits), F (5 bits). jl lags jp by one
-  // cycle in the first half of the code. n is C away from C's own change
-  // (J 6, 7, 0, 1) and C' elsewhere; C' = C - (C[0] ^ C'[0]) wherever the
-  // two differ by one at most.
-  // fast: F from the table, for the read port's single cycle; else from
-  // the count of ones, smaller, for bank A's sample
-  function automatic logic [12:0] state_count(input logic [18:0] sample, input logic fast);
-    logic [8:0]            m;
-    logic [2:0]            cycle;
-    logic [COUNT_BITS-1:0] c_rise;
-    logic                  back;
-    m     = vote(sample[8:0]);
-    cycle = johnson_index(sample[12:9]);
-    if (!m[WINDOW_BIT])
-      cycle = cycle + {2'b0, ~m[8]};
-    c_rise = gray_to_binary(sample[18:14]);
-    case (cycle[2:1])
-      2'b00:   back = 1'b0;
-      2'b11:   back = 1'b1;
-      default: back = c_rise[0] ^ sample[13];
+  // Per state F: {F below the jp zone, jl's lag behind jp's count K},
+  // the lag 0 where jp is read
+  function automatic logic [53:0] state_table();
+    int lag;
+    for (int f = 0; f < 18; f++) begin
+      lag = LATE_JL + ((10 * f + 5 < JL_ZONE_FIRST) ? 1 : 0) -
+            ((10 * f + 5 < JP_ZONE_FIRST) ? 1 : 0);
+      if (((f - FIRST_JP + 18) % 18) < JP_STATES) lag = 0;
+      state_table[3 * f +: 3] = {(10 * f + 5 < JP_ZONE_FIRST) ? 1'b1 : 1'b0, 2'(lag & 3)};
+    end
+  endfunction
+
+  localparam logic [53:0] STATE_TABLE = state_table();
+
+  // {N, F}: N counts ring cycles in eight bits, F the state. jp steps K in
+  // its zone, so N = K - 1 + [F below the zone]; the constant is dropped.
+  // K = 8 floor(K/8) + (K mod 8), floor(K/8) from C away from C's own
+  // change (K mod 8 = 4) and from C' elsewhere; C' = C - (C[0] ^ C'[0]).
+  // A count of seven that carries into N's fourth bit is C exactly.
+  function automatic logic [12:0] state_count(input logic [8:0] code, input logic [7:0] johnson,
+                                              input logic [5:0] count);
+    logic [8:0] m;
+    logic [4:0] f;
+    logic [2:0] entry;
+    logic [2:0] k;
+    logic [2:0] n_low;
+    logic [4:0] c;
+    logic [4:0] c_copy;
+    logic [4:0] c_less;
+    logic [4:0] cycles;
+    m      = vote(code);
+    f      = fine_state(m);
+    entry  = (f < 5'd18) ? STATE_TABLE[3 * f +: 3] : 3'b000;
+    k      = johnson_index(read_jp(m) ? johnson[3:0] : johnson[7:4]) + {1'b0, entry[1:0]};
+    n_low  = k + {2'b0, entry[2]};
+    c      = gray_to_binary(count[5:1]);
+    c_copy = c - {4'b0, c[0] ^ count[0]};
+    c_less = c - 5'd1;
+    case (k)
+      3'd0, 3'd1: cycles = c;
+      3'd6:       cycles = c_less;
+      3'd7:       cycles = entry[2] ? c : c_less;
+      default:    cycles = c_copy;
     endcase
-    // C - 1 is formed beside C, so that the choice comes last
-    state_count = {back ? c_rise - 1'b1 : c_rise, cycle, fast ? fine_state(m) : fine_rule(m)};
+    state_count = {cycles, n_low, f};
   endfunction
 
-  // 18 * dN + dF, dN taken as unsigned; a negative span shows as one
-  // above 4607 in the 14 bits
-  function automatic logic [13:0] span(input logic [13:0] difference);
-    logic [7:0] cycles;
-    logic [5:0] states;
-    {cycles, states} = difference;
-    span = ({6'b0, cycles} << 4) + ({6'b0, cycles} << 1) + {{8{states[5]}}, states};
+  // X = 18 dN + dF of two state counts a few periods apart, dN = N_x - N_y
+  // modulo 256 taken as signed, where the top two bits of N show a wrap.
+  // One sum, so that it maps to a carry-save tree:
+  // 18 N_x + F_x - 18 N_y - F_y + 4608 wrap.
+  function automatic logic [12:0] span(input logic [12:0] x, input logic [12:0] y);
+    logic [12:0] wrap;
+    if (x[12:11] == 2'b00 && y[12:11] == 2'b11)
+      wrap = 13'd4608;
+    else if (x[12:11] == 2'b11 && y[12:11] == 2'b00)
+      wrap = -13'd4608;
+    else
+      wrap = 13'd0;
+    span = {1'b0, x[12:5], 4'b0} + {4'b0, x[12:5], 1'b0} + {8'b0, x[4:0]} -
+           {1'b0, y[12:5], 4'b0} - {4'b0, y[12:5], 1'b0} - {8'b0, y[4:0]} + wrap;
   endfunction
 
-  // Two-bit Gray steps of the history pointers
-  function automatic logic [1:0] slot_next(input logic [1:0] g);
-    slot_next = {g[0], ~g[1]};
+  // (x + y) mod 18 for states x and y, as 0 .. 17
+  function automatic logic [4:0] modular_sum(input logic [4:0] x, input logic [4:0] y);
+    logic [5:0] t;
+    t = {1'b0, x} + {1'b0, y};
+    modular_sum = (t >= 6'd18) ? 5'(t - 6'd18) : t[4:0];
   endfunction
 
-  function automatic logic [1:0] slot_prev(input logic [1:0] g);
-    slot_prev = {~g[0], g[1]};
+  // (x - y) mod 18 for states x and y, as -9 .. 8
+  function automatic logic [4:0] wrap_difference(input logic [4:0] x, input logic [4:0] y);
+    logic signed [5:0] d;
+    d = $signed({1'b0, x}) - $signed({1'b0, y});
+    if (d < -6'sd9)      wrap_difference = 5'(d + 6'sd18);
+    else if (d > 6'sd8)  wrap_difference = 5'(d - 6'sd18);
+    else                 wrap_difference = d[4:0];
   endfunction
 
   // -------------------------------------------------------------------
@@ -172,82 +239,17 @@ module conv_ctrl #(
   assign rst_n = reset_sync[1];
 
   // -------------------------------------------------------------------
-  // Gated clocks
-  // -------------------------------------------------------------------
-
-  // rclk OR hold, for registers on the rising edge. Every hold is a few
-  // gates from registers, so it settles while rclk is high and before it
-  // falls; a register on hold sees no edge and nothing glitches. The
-  // library's flop has no enable, so a register that holds gets a clock
-  // of its own rather than a feedback multiplexer.
-  logic reference_en;
-  logic after_en;
-  logic prior_en;
-  logic toa_en;
-  logic divisor_en;
-  logic divisor3_en;
-  logic phase_en;
-  logic remainder_en;
-  logic valid_en;
-  logic out_en;
-  logic arm_en;
-  logic blank_en;
-  logic ready_en;
-  logic level_en;
-  logic sync_en;
-  logic edge_en;
-  logic miss_en;
-
-  logic reference_clk;         // S_A
-  logic after_clk;             // S_B(k) - S_A, then S_B(k+8) - S_B(k)
-  logic prior_clk;             // S_B(k-1) - S_A
-  logic toa_clk;               // time of arrival
-  logic divisor_clk;           // D and its range
-  logic divisor3_clk;          // 3D, and the stamp's side
-  logic phase_clk;             // drop flag
-  logic remainder_clk;         // partial remainder
-  logic valid_clk;             // TS_VALID
-  logic out_clk;               // TS_OFFSET, CAL
-  logic arm_clk;               // arming state, opena
-  logic blank_clk;             // blanking count
-  logic ready_clk;             // READY
-  logic level_clk;             // HIT level
-  logic sync_clk;              // second synchroniser stage
-  logic edge_clk;              // edges accounted
-  logic miss_clk;              // MISS
-
-  conv_ctrl_gate gate_reference (.clk(rclk), .hold(!reference_en), .gated(reference_clk));
-  conv_ctrl_gate gate_after     (.clk(rclk), .hold(!after_en),     .gated(after_clk));
-  conv_ctrl_gate gate_prior     (.clk(rclk), .hold(!prior_en),     .gated(prior_clk));
-  conv_ctrl_gate gate_toa       (.clk(rclk), .hold(!toa_en),       .gated(toa_clk));
-  conv_ctrl_gate gate_divisor   (.clk(rclk), .hold(!divisor_en),   .gated(divisor_clk));
-  conv_ctrl_gate gate_divisor3  (.clk(rclk), .hold(!divisor3_en),  .gated(divisor3_clk));
-  conv_ctrl_gate gate_phase     (.clk(rclk), .hold(!phase_en),     .gated(phase_clk));
-  conv_ctrl_gate gate_remainder (.clk(rclk), .hold(!remainder_en), .gated(remainder_clk));
-  conv_ctrl_gate gate_valid     (.clk(rclk), .hold(!valid_en),     .gated(valid_clk));
-  conv_ctrl_gate gate_out       (.clk(rclk), .hold(!out_en),       .gated(out_clk));
-  conv_ctrl_gate gate_arm       (.clk(rclk), .hold(!arm_en),       .gated(arm_clk));
-  conv_ctrl_gate gate_blank     (.clk(rclk), .hold(!blank_en),     .gated(blank_clk));
-  conv_ctrl_gate gate_ready     (.clk(rclk), .hold(!ready_en),     .gated(ready_clk));
-  conv_ctrl_gate gate_level     (.clk(rclk), .hold(!level_en),     .gated(level_clk));
-  conv_ctrl_gate gate_sync      (.clk(rclk), .hold(!sync_en),      .gated(sync_clk));
-  conv_ctrl_gate gate_edge      (.clk(rclk), .hold(!edge_en),      .gated(edge_clk));
-  conv_ctrl_gate gate_miss      (.clk(rclk), .hold(!miss_en),      .gated(miss_clk));
-
-  // -------------------------------------------------------------------
   // Coarse counter (div domain)
   // -------------------------------------------------------------------
 
   // C in Gray code, so a capture mid-change reads C or C+1. Each bit is
   // clocked only on the div edge that flips it: its hold follows from the
-  // count, which settles while div is high. count_odd is C's binary low
-  // bit, the parity of the code, kept in a register of its own for the
-  // half-period paths; the copy on the falling edge keeps only that bit,
-  // and misses what C missed.
-  logic [COUNT_BITS-1:0] count_gray;
-  logic [COUNT_BITS-1:0] count_flip;
-  logic                  count_odd;
-  logic                  copy_low;
+  // count, which settles while div is high. count_odd is C's parity; the
+  // copy on the falling edge keeps only that bit.
+  logic [4:0] count_gray;
+  logic [4:0] count_flip;
+  logic       count_odd;
+  logic       copy_low;
 
   always_ff @(posedge div or negedge lrst_n)
     if (!lrst_n) count_odd <= 1'b0;
@@ -261,18 +263,18 @@ module conv_ctrl #(
     if (!count_odd)
       count_flip[0] = 1'b1;
     else begin
-      for (int i = 0; i < COUNT_BITS - 1; i++) begin
+      for (int i = 0; i < 4; i++) begin
         if (count_gray[i] && !seen) count_flip[i+1] = 1'b1;
         seen = seen | count_gray[i];
       end
-      if (!seen) count_flip[COUNT_BITS-1] = 1'b1;
+      if (!seen) count_flip[4] = 1'b1;
     end
   end
 
-  for (genvar i = 0; i < COUNT_BITS; i++) begin : g_count
+  for (genvar i = 0; i < 5; i++) begin : g_count
     logic bit_clk;
     conv_ctrl_gate gate_bit (.clk(div), .hold(!count_flip[i]), .gated(bit_clk));
-    always @(posedge bit_clk or negedge lrst_n)
+    always_ff @(posedge bit_clk or negedge lrst_n)
       if (!lrst_n) count_gray[i] <= 1'b0;
       else         count_gray[i] <= ~count_gray[i];
   end
@@ -281,134 +283,144 @@ module conv_ctrl #(
     if (!lrst_n) copy_low <= 1'b0;
     else         copy_low <= count_odd;
 
-  // -------------------------------------------------------------------
-  // Bank inputs
-  // -------------------------------------------------------------------
-
-  // Open banks toggle at ring speed: each bank input meets one NAND gate
-  // that passes it, inverted, only once closed, and nothing else
-  logic [16:0] held_a_n;       // {ja, qa} inverted, all ones while open
-  logic [16:0] held_b_n;
-  logic        a_closed;
-  logic        b_closed;
-
-  assign a_closed = ~ga;
-  assign b_closed = ~gb;
-
-  conv_ctrl_hold #(.WIDTH(17)) hold_a (.d({ja, qa}), .pass(a_closed), .q_n(held_a_n));
-  conv_ctrl_hold #(.WIDTH(17)) hold_b (.d({jb, qb}), .pass(b_closed), .q_n(held_b_n));
-
-  // Counter on bank A's closing edge
+  // {C Gray, C'[0]} as bank B closes, on every rising edge, and as bank A
+  // closes
+  logic [5:0] count_now;
   logic [5:0] count_a;
 
-  always_ff @(posedge a_closed or negedge lrst_n)
-    if (!lrst_n) count_a <= '0;
-    else         count_a <= {count_gray, copy_low};
-
-  // Bank B's word is stored as it comes, inverted; the vote that picks
-  // its Johnson copy is the same majority of inverted bits, inverted
-  logic [12:0] word_b_n;
-  logic        jp_window;
-  logic [12:0] state_a;        // S_A, steady while bank A is held
-
-  assign jp_window = vote(~held_b_n[8:0]) >> WINDOW_BIT;
-  assign word_b_n  = {jp_window ? held_b_n[12:9] : held_b_n[16:13], held_b_n[8:0]};
-  assign state_a   = state_count({count_a, bank_word(~held_a_n[8:0], ~held_a_n[16:9])}, 1'b0);
-
-  // -------------------------------------------------------------------
-  // Bank B history: four raw samples
-  // -------------------------------------------------------------------
-
-  // Sample j goes to entry slot(j): its counter bits on rclk's rising edge
-  // j, its code and Johnson copy on the falling edge after it. rclk and
-  // bank B's gate come from the same receiver through matched buffers, and
-  // a sample uses C only two ring cycles or more away from C's change (C'
-  // likewise), so the rising edge stands in for the closing one. Each half
-  // has its own Gray pointer, changed on the other edge, so that its clock
-  // gates park high and never glitch: count_ptr on the rising edge for the
-  // counter clocks OR(rclk, hold), write_ptr on the falling edge for the
-  // code clocks NAND(rclk, enable). Entries are frozen from the stamp until
-  // sample k+8, which lands on the entry of sample k.
-  logic [1:0]       count_ptr;   // slot(j+1) in the cycle after edge j
-  logic [1:0]       write_ptr;   // slot(j) from falling edge j-1 to j
-  logic             frozen;      // code writes, on the falling edge
-  logic             count_hold;  // counter captures, on the rising edge
-  wire  [3:0][18:0] history;
-
   always_ff @(posedge rclk or negedge lrst_n)
-    if (!lrst_n) count_ptr <= 2'b01;
-    else         count_ptr <= slot_next(count_ptr);
+    if (!lrst_n) count_now <= '0;
+    else         count_now <= {count_gray, copy_low};
 
-  always_ff @(negedge rclk or negedge lrst_n)
-    if (!lrst_n) write_ptr <= '0;
-    else         write_ptr <= count_ptr;
+  always_ff @(negedge ga)
+    count_a <= {count_gray, copy_low};
 
-  for (genvar i = 0; i < 4; i++) begin : g_entry
-    logic        code_clk;
-    logic        count_clk;
-    logic [12:0] word;
-    logic [5:0]  count;
-    conv_ctrl_fall_gate gate_code  (.clk(rclk), .pass(write_ptr == 2'(i) && !frozen),
-                                    .gated(code_clk));
-    conv_ctrl_gate      gate_count (.clk(rclk), .hold(count_ptr != 2'(i) || count_hold),
-                                    .gated(count_clk));
-    always_ff @(posedge code_clk)
-      word <= word_b_n;
-    always_ff @(posedge count_clk)
-      count <= {count_gray, copy_low};
-    assign history[i] = {count, word};
+  // -------------------------------------------------------------------
+  // Frame phase and bank B's gate
+  // -------------------------------------------------------------------
+
+  // The phase counts samples from the first frame edge on the falling
+  // edge, each bit clocked only on the edges that flip it, through rclk_n
+  // OR a hold that follows the phase while rclk is low. Its low bit
+  // toggles every cycle, and openb is that bit against its copy on the
+  // rising edge: high from just after the capture on the falling edge to
+  // the next rising edge. Until rst_n, openb follows lrst_n, so that bank
+  // B holds the first frame's sample on the edge that releases the logic.
+  logic       rclk_n;
+  logic [2:0] phase;
+  logic [2:0] phase_flip;
+  logic       parity_rise;
+
+  assign rclk_n     = ~rclk;
+  assign phase_flip = {phase[1] & phase[0], phase[0], 1'b1};
+
+  for (genvar i = 0; i < 3; i++) begin : g_phase
+    logic bit_clk;
+    conv_ctrl_gate gate_bit (.clk(rclk_n), .hold(!phase_flip[i]), .gated(bit_clk));
+    always_ff @(posedge bit_clk or negedge rst_n)
+      if (!rst_n) phase[i] <= 1'b0;
+      else        phase[i] <= ~phase[i];
   end
 
-  // openb: high from the falling edge of rclk to the next rising edge
-  assign openb = ~rclk & lrst_n;
+  always_ff @(posedge rclk or negedge rst_n)
+    if (!rst_n) parity_rise <= 1'b0;
+    else        parity_rise <= phase[0];
+
+  conv_ctrl_open open_b (.lrst_n(lrst_n), .rst_n(rst_n), .fall(phase[0]), .rise(parity_rise),
+                         .open(openb));
 
   // -------------------------------------------------------------------
-  // Hit edges: Gray count in the hitc domain, synchronised into rclk
+  // Gated clocks
   // -------------------------------------------------------------------
 
-  // Three bits count up to seven edges between two rclk edges
-  function automatic logic [2:0] gray_next(input logic [2:0] g);
-    logic [2:0] b;
-    b = {g[2], g[2] ^ g[1], ^g} + 3'd1;
-    gray_next = b ^ (b >> 1);
+  // Every enable comes from registers on rclk's rising edge, so it settles
+  // while rclk is high. Rising-edge groups take rclk OR hold, parked high;
+  // falling-edge groups take rclk_n AND enable, parked low, the stamp's
+  // and the frame's stages behind one gate each, which idles them. The
+  // library's flop has no enable, so a register that holds gets a clock
+  // of its own rather than a feedback multiplexer.
+  logic stamp_busy;
+  logic frame_busy;
+  logic stamp_clk_n;
+  logic frame_clk_n;
+
+  logic sync_en;
+  logic seen_en;
+  logic level_en;
+  logic arm_en;
+  logic ready_en;
+  logic miss_en;
+  logic stamp_token_en;
+  logic frame_token_en;
+  logic frame_en;
+  logic out_en;
+
+  logic sync_clk;
+  logic seen_clk;
+  logic level_clk;
+  logic arm_clk;
+  logic ready_clk;
+  logic miss_clk;
+  logic stamp_token_clk;
+  logic frame_token_clk;
+  logic frame_clk;
+  logic out_clk;
+
+  conv_ctrl_gate gate_sync        (.clk(rclk), .hold(!sync_en),          .gated(sync_clk));
+  conv_ctrl_gate gate_seen        (.clk(rclk), .hold(!seen_en),          .gated(seen_clk));
+  conv_ctrl_gate gate_level       (.clk(rclk), .hold(!level_en),         .gated(level_clk));
+  conv_ctrl_gate gate_arm         (.clk(rclk), .hold(!arm_en),           .gated(arm_clk));
+  conv_ctrl_gate gate_ready       (.clk(rclk), .hold(!ready_en),         .gated(ready_clk));
+  conv_ctrl_gate gate_miss        (.clk(rclk), .hold(!miss_en),          .gated(miss_clk));
+  conv_ctrl_gate gate_stamp_token (.clk(rclk), .hold(!stamp_token_en),   .gated(stamp_token_clk));
+  conv_ctrl_gate gate_frame_token (.clk(rclk), .hold(!frame_token_en),   .gated(frame_token_clk));
+  conv_ctrl_gate gate_frame       (.clk(rclk), .hold(!frame_en),         .gated(frame_clk));
+  conv_ctrl_gate gate_out         (.clk(rclk), .hold(!out_en),           .gated(out_clk));
+
+  // -------------------------------------------------------------------
+  // Hit edges: Johnson count in the hitc domain, read on rclk
+  // -------------------------------------------------------------------
+
+  // Two bits count up to three edges between two rclk edges; HIT pulses
+  // of 1 ns and more bring at most two
+  function automatic logic [1:0] johnson2_binary(input logic [1:0] j);
+    johnson2_binary = {j[1], j[1] ^ j[0]};
   endfunction
 
-  logic [2:0] hit_gray;
+  logic [1:0] hit_count;
 
   always_ff @(posedge hitc or negedge lrst_n)
-    if (!lrst_n) hit_gray <= '0;
-    else         hit_gray <= gray_next(hit_gray);
+    if (!lrst_n) hit_count <= '0;
+    else         hit_count <= {hit_count[0], ~hit_count[1]};
 
-  // The second stage is clocked only when the first differs from it
-  logic [2:0] gray_meta;
-  logic [2:0] gray_sync;
-  logic [2:0] seen_gray;       // count already accounted, in Gray
-  logic       edges_seen;      // new edges this cycle
-  logic [2:0] new_edges;
+  // hit_meta opens a stamp: the capture enable and the state register it
+  // feeds leave it half a cycle and a cycle to settle. hit_sync, a cycle
+  // later, and hit_seen account the edges.
+  logic [1:0] hit_meta;
+  logic [1:0] hit_sync;
+  logic [1:0] hit_seen;
+  logic [1:0] new_edges;
+  logic       edges_seen;
 
   always_ff @(posedge rclk or negedge rst_n)
-    if (!rst_n) gray_meta <= '0;
-    else        gray_meta <= hit_gray;
+    if (!rst_n) hit_meta <= '0;
+    else        hit_meta <= hit_count;
 
-  assign sync_en = gray_meta != gray_sync;
+  assign sync_en = hit_meta != hit_sync;
 
   always_ff @(posedge sync_clk or negedge rst_n)
-    if (!rst_n) gray_sync <= '0;
-    else        gray_sync <= gray_meta;
+    if (!rst_n) hit_sync <= '0;
+    else        hit_sync <= hit_meta;
 
-  assign edges_seen = gray_sync != seen_gray;
-  assign new_edges  = {gray_sync[2], ^gray_sync[2:1], ^gray_sync} -
-                      {seen_gray[2], ^seen_gray[2:1], ^seen_gray};
+  assign edges_seen = hit_sync != hit_seen;
+  assign new_edges  = johnson2_binary(hit_sync) - johnson2_binary(hit_seen);
+  assign seen_en    = edges_seen;
 
-  assign edge_en = edges_seen;
+  always_ff @(posedge seen_clk or negedge rst_n)
+    if (!rst_n) hit_seen <= '0;
+    else        hit_seen <= hit_sync;
 
-  always_ff @(posedge edge_clk or negedge rst_n)
-    if (!rst_n) seen_gray <= '0;
-    else        seen_gray <= gray_sync;
-
-  // Level of HIT; reads high until two samples are in. Only the arming
-  // states that reopen bank A read it, and BUSY lasts long enough to
-  // refresh it, so it rests while armed.
+  // Level of HIT; reads high until two samples are in
   logic [1:0] level_sync;
   logic       hit_high;
 
@@ -422,32 +434,36 @@ module conv_ctrl #(
   // Arming of bank A
   // -------------------------------------------------------------------
 
+  // opena is high for one cycle from edge o, and bank A opens within it.
+  // An edge in hit_meta at o or o+1 may predate the opening: it is a miss,
+  // and bank A opens again once HIT is low. From o+2 the first new edge is
+  // stamped if READY was high a cycle before; the stamp's edge m is
+  // followed by bank A's read on the falling edge m+1.5, and bank A opens
+  // again from m+3.
   typedef enum logic [2:0] {
     WAKE,       // first cycle out of reset
     WAIT_LOW,   // waiting for HIT low
-    BLANK,      // opened; edges seen now may predate the opening
-    ARMED,      // next edge is stamped
-    BUSY        // bank A held until the calibration sample is read
+    BLANK,      // opened; an edge at o may predate it
+    LAST_BLANK, // an edge at o+1 may predate it
+    ARMED,      // the next edge is stamped
+    BUSY,       // bank A read on the next falling edge
+    LAST_BUSY   // opens from the next edge, HIT low
   } arm_state_t;
 
   (* fsm_encoding = "none" *)
   arm_state_t arm_state;
-  logic       armed;           // arm_state is ARMED, for the short paths
-  logic [1:0] blank_count;
-  logic       stamp;           // first edge while armed
-  logic       rearm;           // calibration sample comes on this falling edge
-  logic       open_now;
-  logic [12:5] at_k;           // one-hot: the cycle after edge k+i, from the search to D
-  logic       dropped;         // a stamp given up: no output, one more MISS
-
-  assign stamp    = armed && edges_seen;
-  assign rearm    = at_k[8];
-  assign open_now = !hit_high &&
-                    ((arm_state == WAKE) || (arm_state == WAIT_LOW) || (arm_state == BUSY && rearm));
-
-  // The state, opena, the blanking count and READY each take a clock
-  // only on the edges that change them
   arm_state_t arm_next;
+  logic [1:0] reference;       // hit_meta as bank A opened
+  logic       ready_late;      // READY a cycle ago
+  logic       fresh_edge;      // hit_meta moved since the opening
+  logic       open_now;
+  logic       armed;           // arm_state is ARMED and READY was high a cycle before
+  logic       stamp;           // this cycle's edge is stamped
+
+  assign fresh_edge = hit_meta != reference;
+  assign stamp      = armed && fresh_edge;
+  assign open_now   = !hit_high && (arm_state == WAKE || arm_state == WAIT_LOW ||
+                                    arm_state == LAST_BUSY);
 
   always_comb begin
     arm_next = arm_state;
@@ -455,523 +471,577 @@ module conv_ctrl #(
       arm_next = BLANK;
     else
       case (arm_state)
-        WAKE:     arm_next = WAIT_LOW;
-        BLANK:
-          if (edges_seen)
-            arm_next = WAIT_LOW;
-          else if (blank_count == 2'd2)
-            arm_next = ARMED;
-        ARMED:    if (stamp) arm_next = BUSY;
-        BUSY:     if (rearm) arm_next = WAIT_LOW;
-        default:  ;
+        WAKE:       arm_next = WAIT_LOW;
+        BLANK:      if (fresh_edge) arm_next = WAIT_LOW; else arm_next = LAST_BLANK;
+        LAST_BLANK: if (fresh_edge) arm_next = WAIT_LOW; else arm_next = ARMED;
+        ARMED:      if (stamp) arm_next = BUSY; else if (fresh_edge) arm_next = WAIT_LOW;
+        BUSY:       arm_next = LAST_BUSY;
+        default:    arm_next = WAIT_LOW;
       endcase
   end
+
+  assign arm_en = arm_next != arm_state || opena || (armed != (arm_next == ARMED && READY));
 
   always_ff @(posedge arm_clk or negedge rst_n)
     if (!rst_n) begin
       arm_state <= WAKE;
-      armed     <= 1'b0;
       opena     <= 1'b0;
+      reference <= '0;
+      armed     <= 1'b0;
     end else begin
       arm_state <= arm_next;
-      armed     <= (arm_next == ARMED);
       opena     <= open_now;
+      if (open_now) reference <= hit_meta;
+      armed     <= arm_next == ARMED && READY;
     end
 
-  always_ff @(posedge blank_clk or negedge rst_n)
-    if (!rst_n)        blank_count <= '0;
-    else if (open_now) blank_count <= '0;
-    else               blank_count <= blank_count + 2'd1;
+  // The level rests only while armed and waiting; from the stamp's edge
+  // on it takes two samples before LAST_BUSY reads it
+  assign level_en = arm_state != ARMED || fresh_edge;
+
+  // -------------------------------------------------------------------
+  // Frames and READY
+  // -------------------------------------------------------------------
+
+  // frame_edge is high in the cycle after frame edge b, the first of them
+  // the edge that releases rst_n; frame_odd is the parity of that edge's
+  // frame count. READY rises on b1+1, once the first frame's end sample
+  // is in. The first stamp's edge is b1+2 at the earliest, its decode at
+  // b1+3.5, where the first period modulo 18 is in, and its load at
+  // b1+6.5, after the first D.
+  logic frame_edge;
+  logic started;               // past the first frame edge
+  logic frame_odd;
+
+  assign frame_en = frame_edge || phase == 3'b000;
+
+  always_ff @(posedge frame_clk or negedge rst_n)
+    if (!rst_n) begin
+      frame_edge <= 1'b1;
+      started    <= 1'b0;
+      frame_odd  <= 1'b0;
+    end else begin
+      frame_edge <= phase == 3'b000;
+      started    <= 1'b1;
+      frame_odd  <= frame_odd ^ (phase == 3'b000);
+    end
+
+  assign ready_en = !READY || !ready_late;
 
   always_ff @(posedge ready_clk or negedge rst_n)
-    if (!rst_n) READY <= 1'b0;
-    else        READY <= 1'b1;
-
-  // -------------------------------------------------------------------
-  // Search for sample k among the held samples
-  // -------------------------------------------------------------------
-
-  // A stamp seen on edge d follows the hit by one or two edges, so k is
-  // d-1 or d-2, or d at one edge's margin. Each read of the history is
-  // decoded into a register of its own, compared with S_A on the next
-  // cycle, and every choice is made from registered results:
-  //   step 1  read d-2 into X
-  //   step 2  read d-1 into Y; X at or after S_A?               (a2)
-  //   step 3  Y at or after S_A?                                 (a1)
-  //           a2: k = d-2, read d-3 into Z
-  //   step 4  !a2 & a1: k = d-1
-  //           !a2 & !a1: k = d, read d into Z
-  //           a2: Z must lie before S_A
-  //   step 5  !a2 & !a1: Z must lie at or after S_A
-  // k is settled in the cycle after edge k+5 (k+4 for k = d), the check
-  // that confirms it follows, and a stamp that fails it is dropped. The
-  // read port holds its last slot until sample k+8 is read, and is all
-  // zero while nothing is read, so the decoder behind it rests between
-  // stamps.
-  logic [5:1]  step;           // one-hot search step
-  logic        searching;
-  logic [3:0]  port;           // one-hot read port, by Gray slot; zero while off
-  logic [18:0] read_sample;
-  logic [12:0] read_state;
-  logic [12:0] state_x;        // held samples, decoded
-  logic [12:0] state_y;
-  logic [12:0] state_z;
-  logic [12:0] s_a;            // S_A, registered at the stamp
-  logic [12:0] compared;
-  logic [7:0]  compare_cycles;
-  logic [5:0]  compare_states;
-  logic        at_or_after;    // compared sample - S_A >= 0
-  logic        after_2;        // d-2 at or after S_A
-  logic        after_1;        // d-1 at or after S_A
-  logic        confirm;        // the check on Z passed
-  logic [2:0]  k_in;           // one-hot X, Y, Z: S_B(k)
-  logic [2:0]  prior_in;       // one-hot X, Y, Z: S_B(k-1), then S_B(k+8)
-  logic        settle;         // k settled this cycle
-  logic [12:5] settle_at;      // at_k on the edge after
-  logic [2:0]  settle_k;
-  logic [2:0]  settle_prior;
-  logic        port_on_k;      // the port rests on sample k's slot
-
-  assign searching = |step;
-  always_comb begin
-    read_sample = '0;
-    for (int i = 0; i < 4; i++)
-      read_sample = read_sample | (history[i] & {19{port[i]}});
-  end
-
-  // the code and Johnson copy are held inverted; the port's zero reads as
-  // all ones, as steady as any other word
-  assign read_state = state_count({read_sample[18:13], ~read_sample[12:0]}, 1'b1);
-
-  // a sample's side of S_A; N wraps at 2^8, far beyond these distances
-  assign compared       = step[2] ? state_x : step[3] ? state_y : state_z;
-  assign compare_cycles = compared[12:5] - s_a[12:5];
-  assign compare_states = {1'b0, compared[4:0]} - {1'b0, s_a[4:0]};
-  assign at_or_after    = (compare_cycles == 8'd0) ? !compare_states[5] : !compare_cycles[7];
-
-  // Choices from registered results only: k = d-2 (S_B(k) in X, S_B(k-1)
-  // in Z) and k = d-1 (Y, X) settle in the cycle after edge k+5, k = d
-  // (Z, Y) in the cycle after edge k+4
-  logic settle_d2;
-  logic settle_d1;
-  logic settle_d0;
-
-  assign settle_d2    = step[3] && after_2;
-  assign settle_d1    = step[4] && !after_2 && after_1;
-  assign settle_d0    = step[4] && !after_2 && !after_1;
-  assign settle       = settle_d2 || settle_d1 || settle_d0;
-  assign settle_at    = {6'b0, settle_d2 || settle_d1, settle_d0};
-  assign settle_k     = {settle_d0, settle_d1, settle_d2};
-  assign settle_prior = {settle_d2, settle_d0, settle_d1};
-
-  // Search steps: a token that only the two registers it leaves and
-  // enters see clocked
-  for (genvar i = 1; i <= 5; i++) begin : g_step
-    logic token_clk;
-    logic token_in;
-    if (i == 1) begin : g_first
-      assign token_in = stamp;
-    end else if (i == 5) begin : g_last
-      assign token_in = step[4] && !after_2 && !after_1;
-    end else begin : g_middle
-      assign token_in = step[i - 1];
+    if (!rst_n) begin
+      READY      <= 1'b0;
+      ready_late <= 1'b0;
+    end else begin
+      READY      <= READY | (frame_edge & started);
+      ready_late <= READY;
     end
-    conv_ctrl_gate gate_token (.clk(rclk), .hold(!(token_in || step[i])), .gated(token_clk));
-    always_ff @(posedge token_clk or negedge rst_n)
-      if (!rst_n) step[i] <= 1'b0;
-      else        step[i] <= token_in;
+
+  // -------------------------------------------------------------------
+  // Stage tokens
+  // -------------------------------------------------------------------
+
+  // One-hot tokens on the rising edge time the falling-edge stages: bank
+  // B is taken on the falling edge of the cycle that enables it, decoded
+  // on the next, and so on. A stamp's edge m puts its token in stage 1 at
+  // m+1, a frame edge b at b+1; the first frame edge, before READY, makes
+  // no span. Stamps and frames have a token clock each.
+  logic       take;            // bank B taken on this cycle's falling edge
+  logic [4:1] stamp_at;        // decode, span, cases, load
+  logic [3:1] frame_at;        // decode, difference, D
+  logic [1:0] loading;         // divider loaded on this cycle's falling edge
+  logic       turn;            // divider of the next stamp
+
+  assign take           = stamp || frame_edge;
+  assign stamp_token_en = stamp || (|stamp_at);
+  assign frame_token_en = frame_edge || (|frame_at);
+
+  always_ff @(posedge stamp_token_clk or negedge rst_n)
+    if (!rst_n) begin
+      stamp_at <= '0;
+      loading  <= '0;
+    end else begin
+      stamp_at <= {stamp_at[3:1], stamp};
+      loading  <= {stamp_at[3] && turn, stamp_at[3] && !turn};
+    end
+
+  always_ff @(posedge frame_token_clk or negedge rst_n)
+    if (!rst_n) frame_at <= '0;
+    else        frame_at <= {frame_at[2], frame_at[1] & READY, frame_edge};
+
+  assign frame_busy = |frame_at;
+
+  conv_ctrl_and_gate gate_frames (.clk(rclk_n), .pass(frame_busy), .gated(frame_clk_n));
+
+  // -------------------------------------------------------------------
+  // Bank B samples
+  // -------------------------------------------------------------------
+
+  logic take_clk;
+  logic decode_clk;
+  logic frame_clk0;
+  logic frame_clk1;
+  logic span_clk;
+  logic file_clk0;
+  logic file_clk1;
+  logic cases_clk;
+
+  conv_ctrl_and_gate gate_take   (.clk(rclk_n),       .pass(take),                        .gated(take_clk));
+  conv_ctrl_and_gate gate_decode (.clk(stamp_clk_n),  .pass(stamp_at[1]),                 .gated(decode_clk));
+  conv_ctrl_and_gate gate_frame0 (.clk(frame_clk_n),  .pass(frame_at[1] && !frame_odd),   .gated(frame_clk0));
+  conv_ctrl_and_gate gate_frame1 (.clk(frame_clk_n),  .pass(frame_at[1] && frame_odd),    .gated(frame_clk1));
+  conv_ctrl_and_gate gate_span   (.clk(stamp_clk_n),  .pass(stamp_at[2]),                 .gated(span_clk));
+  conv_ctrl_and_gate gate_file0  (.clk(frame_clk_n),  .pass(frame_at[3] && !frame_odd),   .gated(file_clk0));
+  conv_ctrl_and_gate gate_file1  (.clk(frame_clk_n),  .pass(frame_at[3] && frame_odd),    .gated(file_clk1));
+  conv_ctrl_and_gate gate_cases  (.clk(stamp_clk_n),  .pass(stamp_at[3]),                 .gated(cases_clk));
+
+  // The taken sample: bank B, held since the rising edge, and the count of
+  // that edge. Its inputs pass one AND gate each, open only in the cycle
+  // that takes them, so that an idle bank toggles nothing behind them.
+  logic [22:0] taken_in;
+  logic [22:0] taken;          // {count, jb, qb}
+  logic [2:0]  taken_phase;    // phase of the edge
+  logic        taken_odd;      // frame parity of the last frame edge at or before it
+
+  conv_ctrl_pass #(.WIDTH(23)) pass_taken (.d({count_now, jb, qb}), .pass(take), .q(taken_in));
+
+  always_ff @(posedge take_clk) begin
+    taken       <= taken_in;
+    taken_phase <= phase;
+    taken_odd   <= frame_odd;
   end
 
-  // Read port: one register a slot, in Gray order 00 01 11 10, so that
-  // the decoder's input multiplexer is driven straight from registers.
-  // It moves a slot on, or two, or stays; the comparison of this cycle
-  // picks the slot of the next, as data. Sample k+8 is read in the cycle
-  // after edge k+9, then the port closes.
-  function automatic logic [3:0] port_next(input logic [3:0] p);
-    port_next = {p[1], p[3], p[0], p[2]};
+  // Sample m-1, for a hit in the first half of its period, taken twice
+  // as bank A closes. The early one is taken on the falling edge after a
+  // high rclk phase in which bank A was closed, through a latch that reads
+  // the closing only while rclk is high, and serves hits more than three
+  // quarters of a period before m; the late one is taken at the closing,
+  // while bank B still holds the sample of the last rising edge, and
+  // serves the rest, where rclk may already be low.
+  logic [8:0] early;
+  logic [8:0] early_in;
+  logic       early_done;
+  logic       early_clk;
+  logic [8:0] late;
+  logic       closed_n;        // reset of the done flag: lrst_n low or bank A open
+
+  assign closed_n = lrst_n & ~ga;
+
+  conv_ctrl_latch_gate gate_early (.clk(rclk), .pass(~ga & ~early_done), .gated(early_clk));
+  conv_ctrl_pass #(.WIDTH(9)) pass_early (.d(qb), .pass(~ga), .q(early_in));
+
+  always_ff @(posedge early_clk or negedge closed_n)
+    if (!closed_n) early_done <= 1'b0;
+    else           early_done <= 1'b1;
+
+  always_ff @(posedge early_clk)
+    early <= early_in;
+
+  always_ff @(negedge ga)
+    late <= qb;
+
+  // -------------------------------------------------------------------
+  // Stage 1: decode, falling edge m+1.5 (b+1.5)
+  // -------------------------------------------------------------------
+
+  // Bank A is read here: closed since the hit, open again only from m+3.
+  // Later stages read these registers directly; the next stamp writes
+  // them five cycles later at the earliest.
+  logic [12:0] taken_state;
+  logic [12:0] state_m;        // S_B(m)
+  logic [12:0] state_hit;      // S_A
+  logic [9:0]  period_estimate; // D/8 of the newest frame and its count modulo 18
+  logic [4:0]  period_modulo;
+  logic [4:0]  fine_early;     // F of sample m-1 plus D/8 modulo 18, each sample
+  logic [4:0]  fine_late;
+  logic [2:0]  phase_m;        // edge m's place in its frame
+  logic        odd_m;          // parity of the last frame edge at or before m
+  logic [12:0] frame_state [0:1];
+
+  assign taken_state = state_count(taken[8:0], taken[16:9], taken[22:17]);
+
+  always_ff @(posedge decode_clk) begin
+    state_m    <= taken_state;
+    state_hit  <= state_count(qa, ja, count_a);
+    fine_early <= modular_sum(fine_state(vote(early)), period_modulo);
+    fine_late  <= modular_sum(fine_state(vote(late)), period_modulo);
+    phase_m    <= taken_phase;
+    odd_m      <= taken_odd;
+  end
+
+  always_ff @(posedge frame_clk0) frame_state[0] <= taken_state;
+  always_ff @(posedge frame_clk1) frame_state[1] <= taken_state;
+
+  // -------------------------------------------------------------------
+  // Stage 2: spans, falling edge m+2.5 (b+2.5)
+  // -------------------------------------------------------------------
+
+  // Frames: D = S_B(b) - S_B(b-8) in two steps, the difference of the
+  // counts at b+2.5 and D at b+3.5, into the slot of the frame's parity.
+  // D below 4096 states (an LSB above 7.8 ps) is valid.
+  logic [11:0] divisor_slot [0:1];
+  logic [1:0]  slot_valid;
+  logic        frame_newer;    // slot of the newer frame state
+  logic [7:0]  frame_cycles;   // N_b - N_(b-8), modulo 256
+  logic [5:0]  frame_states;   // F_b - F_(b-8)
+  logic [12:0] frame_divisor;
+  logic        newer_clk;
+  logic        difference_clk;
+  logic        estimate_clk;
+
+  conv_ctrl_and_gate gate_newer      (.clk(frame_clk_n), .pass(frame_at[1]), .gated(newer_clk));
+  conv_ctrl_and_gate gate_difference (.clk(frame_clk_n), .pass(frame_at[2]), .gated(difference_clk));
+  conv_ctrl_and_gate gate_estimate   (.clk(frame_clk_n), .pass(frame_at[3]), .gated(estimate_clk));
+
+  always_ff @(posedge newer_clk)
+    frame_newer <= frame_odd;
+
+  always_ff @(posedge difference_clk) begin
+    frame_cycles <= frame_state[frame_newer][12:5] - frame_state[!frame_newer][12:5];
+    frame_states <= {1'b0, frame_state[frame_newer][4:0]} - {1'b0, frame_state[!frame_newer][4:0]};
+  end
+
+  assign frame_divisor = {1'b0, frame_cycles, 4'b0} + {4'b0, frame_cycles, 1'b0} +
+                         {{7{frame_states[5]}}, frame_states};
+
+  always_ff @(posedge file_clk0 or negedge rst_n)
+    if (!rst_n) slot_valid[0] <= 1'b0;
+    else        slot_valid[0] <= !frame_divisor[12] && frame_divisor != 13'd0;
+
+  always_ff @(posedge file_clk1 or negedge rst_n)
+    if (!rst_n) slot_valid[1] <= 1'b0;
+    else        slot_valid[1] <= !frame_divisor[12] && frame_divisor != 13'd0;
+
+  always_ff @(posedge file_clk0) divisor_slot[0] <= frame_divisor[11:0];
+  always_ff @(posedge file_clk1) divisor_slot[1] <= frame_divisor[11:0];
+
+  // The period estimate round(D/8) = floor((D+4)/8) of the newest frame,
+  // from b+3.5, and its count modulo 18, floor(((D+4) mod 144)/8), from
+  // b+2.5 straight from the states, as D mod 144 needs only the low three
+  // bits of dN. A stamp decoded at b+2.5 or earlier reads the older pair,
+  // one decoded from b+3.5 on the newer, each a stage apart. The count is
+  // formed for either slot as the newer, and the slot chosen last.
+  function automatic logic [4:0] period_count(input logic [12:0] newer, input logic [12:0] older);
+    logic [2:0]        cycles;
+    logic signed [8:0] t;
+    cycles = newer[7:5] - older[7:5];
+    t      = $signed({1'b0, cycles, 4'b0} + {4'b0, cycles, 1'b0}) +
+             $signed({4'b0, newer[4:0]}) - $signed({4'b0, older[4:0]}) + 9'sd4;
+    if (t < 0)              t = t + 9'sd144;
+    else if (t >= 9'sd144)  t = t - 9'sd144;
+    period_count = t[7:3];
   endfunction
 
-  function automatic logic [3:0] port_of(input logic [1:0] slot);
-    port_of = 4'b0001 << slot;
-  endfunction
+  logic [4:0] count_1_newer;
+  logic [4:0] count_0_newer;
 
-  logic port_clk;
-  logic settle_clk;
+  assign count_1_newer = period_count(frame_state[1], frame_state[0]);
+  assign count_0_newer = period_count(frame_state[0], frame_state[1]);
 
-  conv_ctrl_gate gate_port (.clk(rclk), .hold(!(stamp || (|step[3:1]) || (|at_k[9:8]))),
-                            .gated(port_clk));
+  always_ff @(posedge difference_clk)
+    period_modulo <= frame_newer ? count_1_newer : count_0_newer;
 
-  always_ff @(posedge port_clk or negedge rst_n)
-    if (!rst_n)
-      port <= '0;
-    else if (stamp)
-      port <= port_of(slot_prev(count_ptr ^ 2'b11));              // d-2; count_ptr is slot(d+1)
-    else if (step[1])
-      port <= port_next(port);                                    // d-1
-    else if (step[2])
-      port <= at_or_after ? port_next(port_next(port)) : port;    // d-3, or stay
-    else if (step[3])
-      port <= (!after_2 && !at_or_after) ? port_next(port) : port;   // d, or stay
-    else if (at_k[8])
-      port <= port_on_k ? port : port_next(port);                 // sample k's slot
-    else
-      port <= '0;
+  always_ff @(posedge estimate_clk)
+    period_estimate <= 10'((frame_divisor + 13'd4) >> 3);
 
-  conv_ctrl_gate gate_settle (.clk(rclk), .hold(!settle), .gated(settle_clk));
+  // Stamps: X = S_B(m) - S_A, and the count of sample m-1 for both of
+  // its samples: P = D/8 + ((F_m - F_(m-1) - D/8) mod 18, as -9 .. 8),
+  // the period lying within a state or two of D/8
+  logic [12:0] span_m;         // X, signed
+  logic [9:0]  period_m;       // D/8 of the newest frame
+  logic [4:0]  offset_early;   // P - D/8 from each sample
+  logic [4:0]  offset_late;
+  logic        slot_later;     // frame parity for k = m+1, m, m-1
+  logic        slot_at;
+  logic        slot_prior;
 
-  // the port rests on d-1 or d, both sample k, or on d-3, sample k-1
-  always_ff @(posedge settle_clk or negedge rst_n)
-    if (!rst_n) begin
-      port_on_k <= 1'b0;
-      k_in      <= '0;
-      prior_in  <= '0;
-    end else begin
-      port_on_k <= !settle_k[0];
-      k_in      <= settle_k;
-      prior_in  <= settle_prior;
-    end
-
-  // Decoded samples; sample k+8 goes where S_B(k-1) was
-  logic x_clk;
-  logic y_clk;
-  logic z_clk;
-  logic z_read;
-
-  assign z_read = (step[3] && after_2) || (step[4] && !after_2 && !after_1);
-
-  conv_ctrl_gate gate_x (.clk(rclk), .hold(!(step[1] || (at_k[9] && prior_in[0]))), .gated(x_clk));
-  conv_ctrl_gate gate_y (.clk(rclk), .hold(!(step[2] || (at_k[9] && prior_in[1]))), .gated(y_clk));
-  conv_ctrl_gate gate_z (.clk(rclk), .hold(!(z_read  || (at_k[9] && prior_in[2]))), .gated(z_clk));
-
-  always_ff @(posedge x_clk or negedge rst_n)
-    if (!rst_n) state_x <= '0;
-    else        state_x <= read_state;
-
-  always_ff @(posedge y_clk or negedge rst_n)
-    if (!rst_n) state_y <= '0;
-    else        state_y <= read_state;
-
-  always_ff @(posedge z_clk or negedge rst_n)
-    if (!rst_n) state_z <= '0;
-    else        state_z <= read_state;
-
-  // Comparison results
-  logic after_2_clk;
-  logic after_1_clk;
-  logic confirm_clk;
-
-  conv_ctrl_gate gate_after_2 (.clk(rclk), .hold(!step[2]), .gated(after_2_clk));
-  conv_ctrl_gate gate_after_1 (.clk(rclk), .hold(!step[3]), .gated(after_1_clk));
-  conv_ctrl_gate gate_confirm (.clk(rclk), .hold(!(step[4] || step[5])), .gated(confirm_clk));
-
-  always_ff @(posedge after_2_clk or negedge rst_n)
-    if (!rst_n) after_2 <= 1'b0;
-    else        after_2 <= at_or_after;
-
-  always_ff @(posedge after_1_clk or negedge rst_n)
-    if (!rst_n) after_1 <= 1'b0;
-    else        after_1 <= at_or_after;
-
-  // set by the check on Z, or by step 4 when no check is due (k = d-1)
-  always_ff @(posedge confirm_clk or negedge rst_n)
-    if (!rst_n)       confirm <= 1'b0;
-    else if (step[5]) confirm <= at_or_after;
-    else              confirm <= !after_2 ? after_1 : !at_or_after;
-
-  assign reference_en = stamp;
-
-  always_ff @(posedge reference_clk or negedge rst_n)
-    if (!rst_n) s_a <= '0;
-    else        s_a <= state_a;
-
-  // Freeze the code writes from the falling edge after the stamp, the
-  // counter captures from the next rising edge; release both for sample
-  // k+8. The freeze's clock is rclk's complement AND an enable from the
-  // rising edge side, which parks low and changes only while rclk is high.
-  logic freeze_en;
-  logic freeze_clk;
-  logic rclk_n;
-  logic busy;                  // from the stamp to edge k+7
-  logic busy_clk;
-
-  conv_ctrl_gate gate_busy (.clk(rclk), .hold(!(stamp || at_k[6])), .gated(busy_clk));
-
-  always_ff @(posedge busy_clk or negedge rst_n)
-    if (!rst_n) busy <= 1'b0;
-    else        busy <= stamp;
-
-  assign rclk_n     = ~rclk;
-  assign freeze_en  = stamp || at_k[7];
-  assign count_hold = stamp || busy;
-
-  conv_ctrl_and_gate gate_freeze (.clk(rclk_n), .pass(freeze_en), .gated(freeze_clk));
-
-  always_ff @(posedge freeze_clk or negedge rst_n)
-    if (!rst_n) frozen <= 1'b0;
-    else        frozen <= stamp;
-
-  // -------------------------------------------------------------------
-  // Calibration: time of arrival, then D = S_B(k+8) - S_B(k)
-  // -------------------------------------------------------------------
-
-  // A token marks the cycle after edge k+i from the search's end: 6 the
-  // differences with S_A; 7 time of arrival, history released; 8 re-arm
-  // (sample k+8 comes on this cycle's falling edge); 9 sample k+8 read;
-  // 10 its difference with S_B(k); 11 D and its range; 12 the division
-  // starts. Only the two registers the token leaves and enters take a
-  // clock.
-  logic [12:0] state_k;        // S_B(k)
-  logic [12:0] state_prior;    // S_B(k-1), then S_B(k+8)
-  logic [13:0] after;          // S_B(k) - S_A, then S_B(k+8) - S_B(k)
-  logic [13:0] prior;          // S_A - S_B(k-1)
-  logic [13:0] after_k;
-  logic [13:0] before_k;
-  logic        nearer_k;
-  logic [9:0]  toa;            // to the nearer of samples k-1 and k
-  logic        from_prior;     // stamp taken from sample k-1
-  logic        toa_good;       // confirmed, and in range
-  logic [13:0] cal_span;
-  logic        cal_good;       // D in range and above 8 toa
-  logic [11:0] divisor;        // D below 4096, so LSB above 7.8 ps
-  logic        divide_go;
-
-  assign state_k     = ({13{k_in[0]}} & state_x) | ({13{k_in[1]}} & state_y) |
-                       ({13{k_in[2]}} & state_z);
-  assign state_prior = ({13{prior_in[0]}} & state_x) | ({13{prior_in[1]}} & state_y) |
-                       ({13{prior_in[2]}} & state_z);
-
-  for (genvar i = 5; i <= 12; i++) begin : g_at_k
-    logic token_clk;
-    logic token_in;
-    if (i == 5) begin : g_first
-      assign token_in = settle_at[i];
-    end else begin : g_next
-      assign token_in = settle_at[i] || at_k[i - 1];
-    end
-    conv_ctrl_gate gate_token (.clk(rclk), .hold(!(token_in || at_k[i])), .gated(token_clk));
-    always_ff @(posedge token_clk or negedge rst_n)
-      if (!rst_n) at_k[i] <= 1'b0;
-      else        at_k[i] <= token_in;
+  // The frame edge at or before m is b_L = m - phase_m, of parity odd_m;
+  // it ends before k unless phase_m < m - k + 1
+  always_ff @(posedge span_clk) begin
+    span_m       <= span(state_m, state_hit);
+    period_m     <= period_estimate;
+    offset_early <= wrap_difference(state_m[4:0], fine_early);
+    offset_late  <= wrap_difference(state_m[4:0], fine_late);
+    slot_later   <= odd_m;
+    slot_at      <= (phase_m >= 3'd1) ? odd_m : !odd_m;
+    slot_prior   <= (phase_m >= 3'd2) ? odd_m : !odd_m;
   end
 
-  assign after_en   = at_k[6] || at_k[10];
-  assign prior_en   = at_k[6];
-  assign toa_en     = at_k[7];
-  assign divisor_en = at_k[11];
-  assign phase_en   = at_k[12] || dropped;
+  // -------------------------------------------------------------------
+  // Stage 3: cases, falling edge m+3.5
+  // -------------------------------------------------------------------
 
-  // after: S_B(k) - S_A, or S_B(k+8) - S_B(k); prior: S_A - S_B(k-1)
-  always_ff @(posedge after_clk or negedge rst_n)
-    if (!rst_n)
-      after <= '0;
-    else if (at_k[6])
-      after <= {state_k[12:5] - s_a[12:5], {1'b0, state_k[4:0]} - {1'b0, s_a[4:0]}};
-    else
-      after <= {state_prior[12:5] - state_k[12:5], {1'b0, state_prior[4:0]} - {1'b0, state_k[4:0]}};
+  // k is the first sample at or after S_A, by the signs of X and of
+  // A = S_B(m-1) - S_A = X - P; j is k-1 where 16 ToA_k > D. Each k takes
+  // the last frame that ended before it.
+  //   later:  X < 0           k = m+1, j = m     U = D + 8X
+  //   at:     16X <= D        k = m,   j = m     U = 8X
+  //   before: A < 0           k = m,   j = m-1   U = D + 8A
+  //   prior:  A >= 0          k = m-1, j = m-1   U = 8A
+  // U = (k - j) D + 8 ToA_j lies in 0 .. D-1, and
+  // TS_OFFSET = round(4096 U / D).
+  typedef enum logic [1:0] {LATER, AT, BEFORE, PRIOR} case_t;
 
-  always_ff @(posedge prior_clk or negedge rst_n)
-    if (!rst_n) prior <= '0;
-    else        prior <= {s_a[12:5] - state_prior[12:5], {1'b0, s_a[4:0]} - {1'b0, state_prior[4:0]}};
+  logic [11:0] divisor_later;  // D for k = m+1
+  logic [11:0] divisor_at;     // D for k = m
+  logic [11:0] divisor_prior;  // D for k = m-1
 
-  // after_k <= before_k, from the differences: with dF within 34, the
-  // cycles decide beyond one apart, and at one apart or none the states
-  // do. Both spans lie in [0, 4607] for a confirmed k, where this equals
-  // the comparison of the spans.
-  logic [8:0] cycles_apart;
-  logic [6:0] states_apart;
+  assign divisor_later = divisor_slot[slot_later];
+  assign divisor_at    = divisor_slot[slot_at];
+  assign divisor_prior = divisor_slot[slot_prior];
 
-  assign cycles_apart = {1'b0, after[13:6]} - {1'b0, prior[13:6]};
-  assign states_apart = {after[5], after[5:0]} - {prior[5], prior[5:0]};
+  // The early sample serves hits more than three quarters of a period
+  // before m (4X > 3P), the late one the rest. The signs come from carry
+  // trees, the case and its
+  // slot are settled here, so that the next stage starts from registers.
+  logic [11:0] three_periods;  // 3P, about 3 D/8
+  logic        early_used;
+  logic        early_used_n;
+  logic        early_fits;     // X >= P, sample m-1 at or after S_A
+  logic        late_fits;
+  logic        back_fits;
+  logic        below_half;     // 16X <= D
+  logic [12:0] back_early;     // A from each sample
+  logic [12:0] back_late;
+  logic        span_negative;
 
-  assign nearer_k = (cycles_apart == 9'd0)   ? $signed(states_apart) <= 0 :
-                    (cycles_apart == 9'd1)   ? $signed(states_apart) <= -18 :
-                    (cycles_apart == 9'h1ff) ? $signed(states_apart) <= 18 :
-                                               cycles_apart[8];
+  // three periods from the period's top six bits: the threshold needs no
+  // precision, only to lie clear of the middle and the end
+  assign three_periods = {({2'b0, period_m[9:4]} + {1'b0, period_m[9:4], 1'b0}), 4'b0};
 
-  assign after_k  = span(after);
-  assign before_k = span(prior);
-  assign cal_span = after_k;
+  conv_ctrl_back back_from_early (.span(span_m), .period(period_m), .offset(offset_early),
+                                  .back(back_early), .fits(early_fits));
+  conv_ctrl_back back_from_late  (.span(span_m), .period(period_m), .offset(offset_late),
+                                  .back(back_late), .fits(late_fits));
+  assign span_negative = span_m[12];
 
-  always_ff @(posedge toa_clk or negedge rst_n)
-    if (!rst_n) begin
-      from_prior <= 1'b0;
-      toa        <= '0;
-      toa_good   <= 1'b0;
+  conv_ctrl_at_least at_three (.a({2'b0, three_periods}), .b({span_m[11:0], 2'b00}),
+                               .at_least(early_used_n));
+  conv_ctrl_at_least at_half  (.a({6'b0, divisor_at[11:4]}), .b({1'b0, span_m}), .at_least(below_half));
+
+  assign early_used = !early_used_n;
+  assign back_fits  = early_used ? early_fits : late_fits;
+
+  case_t       stamp_case;
+  logic        stamp_slot;     // frame parity for k
+  logic [12:0] back_m;         // A
+
+  always_ff @(posedge cases_clk) begin
+    back_m <= early_used ? back_early : back_late;
+    if (span_negative) begin
+      stamp_case <= LATER;
+      stamp_slot <= slot_later;
+    end else if (below_half) begin
+      stamp_case <= AT;
+      stamp_slot <= slot_at;
+    end else if (!back_fits) begin
+      stamp_case <= BEFORE;
+      stamp_slot <= slot_at;
     end else begin
-      from_prior <= !nearer_k;
-      toa        <= nearer_k ? after_k[9:0] : before_k[9:0];
-      toa_good   <= confirm && (nearer_k ? (after_k <= 14'd1023) : (before_k <= 14'd1023));
+      stamp_case <= PRIOR;
+      stamp_slot <= slot_prior;
     end
+  end
 
-  always_ff @(posedge divisor_clk or negedge rst_n)
-    if (!rst_n) begin
-      divisor  <= '0;
-      cal_good <= 1'b0;
-    end else begin
-      divisor  <= cal_span[11:0];
-      cal_good <= toa_good && (cal_span != 14'd0) && (cal_span[13:12] == 2'b00) &&
-                  ({toa, 3'b000} < {1'b0, cal_span[11:0]});
-    end
+  // -------------------------------------------------------------------
+  // Stage 4: load a divider, falling edge m+4.5
+  // -------------------------------------------------------------------
 
-  assign divide_go = at_k[12] && cal_good;
+  // U lies in 0 .. D-1 in every case: D/2 .. D for later, 0 .. D/2 for
+  // at and prior, and D + 8A for before, with A above D/16 - P. Two
+  // dividers take stamps in turn: a division and its output span up to
+  // ten cycles, stamps come five apart at the closest. Each runs six
+  // radix-4 steps that end on the falling edge k+11.5.
+  logic [11:0] divisor_k;
+  logic [12:0] numerator_k;    // U
+  logic        load_good;
+  logic [1:0]  wait_cycles;    // k - (m-1)
+  logic        later;
 
-  always_ff @(posedge phase_clk or negedge rst_n)
+  // U in each case: the sums with D start from registers, one for each
+  // slot, so that only the choice comes after them
+  assign later       = stamp_case == LATER;
+  assign divisor_k   = divisor_slot[stamp_slot];
+  assign wait_cycles = later ? 2'd2 : (stamp_case == PRIOR) ? 2'd0 : 2'd1;
+
+  logic [12:0] later_sum [0:1];  // 8X + D
+  logic [12:0] before_sum [0:1]; // 8A + D
+
+  for (genvar i = 0; i < 2; i++) begin : g_sum
+    conv_ctrl_add add_later  (.a(span_m << 3), .b({1'b0, divisor_slot[i]}), .sum(later_sum[i]));
+    conv_ctrl_add add_before (.a(back_m << 3), .b({1'b0, divisor_slot[i]}), .sum(before_sum[i]));
+  end
+
+  always_comb
+    case (stamp_case)
+      LATER:   numerator_k = later_sum[stamp_slot];
+      AT:      numerator_k = span_m << 3;
+      BEFORE:  numerator_k = before_sum[stamp_slot];
+      default: numerator_k = back_m << 3;
+    endcase
+
+  logic [13:0] divisor3_0;
+  logic [13:0] divisor3_1;
+
+  assign divisor3_0 = {2'b0, divisor_slot[0]} + {1'b0, divisor_slot[0], 1'b0};
+  assign divisor3_1 = {2'b0, divisor_slot[1]} + {1'b0, divisor_slot[1], 1'b0};
+
+  // later needs -X <= D/16, prior 16 ToA_(m-1) <= D
+  assign load_good = slot_valid[stamp_slot] &&
+                     (!later || $signed(span_m + {5'b0, divisor_later[11:4]}) >= 0) &&
+                     (stamp_case != PRIOR || $signed(back_m) <= $signed({5'b0, divisor_prior[11:4]}));
+
+  // Divider control on the rising edge: run counts down from 6 + wait;
+  // a step falls on the falling edge of each cycle with run 1..6, step
+  // i = 7 - run
+  logic [3:0] run [0:1];
+  logic [1:0] run_en;
+  logic [1:0] run_clk;
+  logic       loaded_good;     // load_good as loaded, read on the rising edge
+  logic       dropped;         // a stamp given up: no output, one more MISS
+  logic       turn_clk;
+  logic       drop_clk;
+  logic       load_clk;
+
+  assign stamp_busy = |stamp_at || run[0] != 4'd0 || run[1] != 4'd0;
+
+  conv_ctrl_and_gate gate_stamps (.clk(rclk_n), .pass(stamp_busy), .gated(stamp_clk_n));
+  conv_ctrl_and_gate gate_load   (.clk(stamp_clk_n), .pass(stamp_at[4]), .gated(load_clk));
+
+  always_ff @(posedge load_clk)
+    loaded_good <= load_good;
+
+  for (genvar d = 0; d < 2; d++) begin : g_run
+    assign run_en[d] = loading[d] || run[d] != 4'd0;
+    conv_ctrl_gate gate_run (.clk(rclk), .hold(!run_en[d]), .gated(run_clk[d]));
+    always_ff @(posedge run_clk[d] or negedge rst_n)
+      if (!rst_n)                           run[d] <= '0;
+      else if (loading[d])                  run[d] <= loaded_good ? 4'd6 + {2'b0, wait_cycles} : 4'd0;
+      else                                  run[d] <= run[d] - 4'd1;
+  end
+
+  conv_ctrl_gate gate_turn (.clk(rclk), .hold(!stamp_at[4]), .gated(turn_clk));
+
+  always_ff @(posedge turn_clk or negedge rst_n)
+    if (!rst_n) turn <= 1'b0;
+    else        turn <= !turn;
+
+  conv_ctrl_gate gate_drop (.clk(rclk), .hold(!(stamp_at[4] || dropped)), .gated(drop_clk));
+
+  always_ff @(posedge drop_clk or negedge rst_n)
     if (!rst_n) dropped <= 1'b0;
-    else        dropped <= at_k[12] && !cal_good;
+    else        dropped <= stamp_at[4] && !loaded_good;
 
   // -------------------------------------------------------------------
-  // Division: round(32768 * toa / D), two quotient bits a cycle
+  // Dividers: round(4096 U / D), two quotient bits a step
   // -------------------------------------------------------------------
 
-  // toa is at most half a period and D is eight periods, so the quotient
-  // stays near 2048 or below: twelve bits, six steps. Each step sets the
-  // partial remainder against D, 2D and 3D at once, one subtraction deep.
-  // The numerator is toa * 2^15 + floor(D / 2), which rounds the quotient;
-  // its low twelve bits come from D itself, two a step, and each quotient
-  // digit lands in its own pair of registers.
-  logic [7:1]  divide_at;      // one-hot: 1..6 steps, 7 the result
-  logic        negate;         // stamp taken from sample k-1
-  logic [13:0] divisor3;       // 3D
-  logic [11:0] remainder;
-  wire  [11:0] quotient;
-  logic [11:0] numerator_low;
-  logic [1:0]  next_bits;
-  logic [13:0] partial;        // 4 * remainder + the next two numerator bits
-  logic [14:0] less_1d;        // partial - D, sign in bit 14
-  logic [14:0] less_2d;
-  logic [14:0] less_3d;
-  logic [1:0]  digit;
-  logic [11:0] rem_next;
-  logic        stepping;
-  logic        finish;
+  // The numerator is U 2^12 + floor(D/2), which rounds the quotient; its
+  // low twelve bits come from D itself, two a step. Each step sets the
+  // partial remainder against D, 2D and 3D at once, one subtraction deep,
+  // and each quotient digit lands in its own pair of registers. The
+  // quotient and D of the divider that finished last are TS_OFFSET and
+  // CAL.
+  logic [11:0] quotient [0:1];
+  logic [11:0] divisor  [0:1];
 
-  assign numerator_low = {1'b0, divisor[11:1]};
+  for (genvar d = 0; d < 2; d++) begin : g_divider
+    logic        load_now;
+    logic        stepping;
+    logic        hold_clk;
+    logic        remainder_clk;
+    logic [11:0] remainder;
+    logic [2:0]  steps_left;   // steps to go, on the falling edge
+    logic [1:0]  bits_next;    // numerator bits of the coming step
+    logic [13:0] divisor3;
+    logic [11:0] half;
+    logic [1:0]  next_bits;
+    logic [13:0] partial;
+    logic [11:0] less_1d;
+    logic [11:0] less_2d;
+    logic [11:0] less_3d;
+    logic [1:0]  digit;
+    logic [11:0] remainder_next;
 
-  // the numerator bits of each step are picked a step ahead
-  function automatic logic [1:0] bits_for(input logic [11:0] low, input logic first,
-                                          input logic [5:1] at);
-    bits_for = low[11:10] & {2{first}};
-    for (int i = 1; i < 6; i++)
-      bits_for = bits_for | (low[11 - 2 * i -: 2] & {2{at[i]}});
-  endfunction
+    assign load_now = loading[d];
+    assign stepping = run[d] != 4'd0 && run[d] <= 4'd6;
 
-  logic [1:0] bits_ahead;
+    conv_ctrl_and_gate gate_hold      (.clk(stamp_clk_n), .pass(load_now),             .gated(hold_clk));
+    conv_ctrl_and_gate gate_remainder (.clk(stamp_clk_n), .pass(load_now || stepping), .gated(remainder_clk));
 
-  assign bits_ahead = bits_for(numerator_low, divide_go, divide_at[5:1]);
+    always_ff @(posedge hold_clk or negedge rst_n)
+      if (!rst_n) begin
+        divisor[d] <= '0;
+        divisor3   <= '0;
+      end else begin
+        divisor[d] <= divisor_k;
+        divisor3   <= stamp_slot ? divisor3_1 : divisor3_0;
+      end
 
-  // partial - m, sign in bit 14
-  function automatic logic [14:0] less(input logic [13:0] p, input logic [13:0] m);
-    less = {1'b0, p} - {1'b0, m};
-  endfunction
+    // step i uses bits 13-2i and 12-2i of floor(D/2), i = 7 - steps_left,
+    // taken a step ahead
+    assign half      = {1'b0, divisor[d][11:1]};
+    assign next_bits = (steps_left > 3'd1) ? half[2 * steps_left - 3 -: 2] : 2'b00;
+    assign partial   = {remainder, bits_next};
+    // partial >= cD from carry trees, the new remainder from twelve-bit
+    // differences: it lies below D
+    logic fits_1d;
+    logic fits_2d;
+    logic fits_3d;
 
-  assign partial = {remainder, next_bits};
-  assign less_1d = less(partial, {2'b0, divisor});
-  assign less_2d = less(partial, {1'b0, divisor, 1'b0});
-  assign less_3d = less(partial, divisor3);
+    conv_ctrl_at_least at_1d (.a(partial), .b({2'b0, divisor[d]}),       .at_least(fits_1d));
+    conv_ctrl_at_least at_2d (.a(partial), .b({1'b0, divisor[d], 1'b0}), .at_least(fits_2d));
+    conv_ctrl_at_least at_3d (.a(partial), .b(divisor3),                 .at_least(fits_3d));
 
-  assign digit    = !less_3d[14] ? 2'd3 : !less_2d[14] ? 2'd2 : !less_1d[14] ? 2'd1 : 2'd0;
-  assign rem_next = !less_3d[14] ? less_3d[11:0] : !less_2d[14] ? less_2d[11:0] :
-                    !less_1d[14] ? less_1d[11:0] : partial[11:0];
+    assign less_1d = partial[11:0] - divisor[d];
+    assign less_2d = partial[11:0] - {divisor[d][10:0], 1'b0};
+    assign less_3d = partial[11:0] - divisor3[11:0];
 
-  assign stepping     = |divide_at[6:1];
-  assign finish       = divide_at[7];
-  assign remainder_en = divide_go || stepping;
-  assign divisor3_en  = divide_go;
+    assign digit          = fits_3d ? 2'd3 : fits_2d ? 2'd2 : fits_1d ? 2'd1 : 2'd0;
+    assign remainder_next = fits_3d ? less_3d : fits_2d ? less_2d : fits_1d ? less_1d : partial[11:0];
 
-  for (genvar i = 1; i <= 7; i++) begin : g_divide_at
-    logic token_clk;
-    logic token_in;
-    if (i == 1) begin : g_first
-      assign token_in = divide_go;
-    end else begin : g_next
-      assign token_in = divide_at[i - 1];
-    end
-    conv_ctrl_gate gate_token (.clk(rclk), .hold(!(token_in || divide_at[i])), .gated(token_clk));
-    always_ff @(posedge token_clk or negedge rst_n)
-      if (!rst_n) divide_at[i] <= 1'b0;
-      else        divide_at[i] <= token_in;
-  end
-
-  always_ff @(posedge divisor3_clk or negedge rst_n)
-    if (!rst_n) begin
-      divisor3 <= '0;
-      negate   <= 1'b0;
-    end else begin
-      divisor3 <= {2'b0, divisor} + {1'b0, divisor, 1'b0};
-      negate   <= from_prior;
+    always_ff @(posedge remainder_clk) begin
+      remainder  <= load_now ? numerator_k[11:0] : remainder_next;
+      steps_left <= load_now ? 3'd6 : steps_left - 3'd1;
+      bits_next  <= load_now ? {1'b0, divisor_k[11]} : next_bits;
     end
 
-  always_ff @(posedge remainder_clk or negedge rst_n)
-    if (!rst_n) begin
-      remainder <= '0;
-      next_bits <= '0;
-    end else begin
-      remainder <= divide_go ? {toa[8:0], 3'b000} : rem_next;   // below D, so toa below 512 here
-      next_bits <= bits_ahead;
+    for (genvar i = 1; i <= 6; i++) begin : g_digit
+      logic digit_clk;
+      conv_ctrl_and_gate gate_digit (.clk(stamp_clk_n), .pass(run[d] == 4'(7 - i)), .gated(digit_clk));
+      always_ff @(posedge digit_clk or negedge rst_n)
+        if (!rst_n) quotient[d][13 - 2 * i -: 2] <= '0;
+        else        quotient[d][13 - 2 * i -: 2] <= digit;
     end
-
-  for (genvar i = 0; i < 6; i++) begin : g_digit
-    logic       digit_clk;
-    logic [1:0] pair;
-    conv_ctrl_gate gate_digit (.clk(rclk), .hold(!divide_at[i + 1]), .gated(digit_clk));
-    always_ff @(posedge digit_clk or negedge rst_n)
-      if (!rst_n) pair <= '0;
-      else        pair <= digit;
-    assign quotient[11 - 2 * i -: 2] = pair;
   end
 
   // -------------------------------------------------------------------
   // Outputs
   // -------------------------------------------------------------------
 
-  // The offset's subtractor sees the quotient only as it is stored
-  logic [11:0] quotient_out;
-  logic [13:0] offset;
+  // TS_VALID on the rising edge after the last step, k+12
+  logic which;                 // divider that finished last
 
-  assign quotient_out = quotient & {12{finish}};
-  assign offset       = negate ? 14'd4096 - {2'b00, quotient_out} : {2'b00, quotient_out};
-
-  assign valid_en = finish || TS_VALID;
-  assign out_en   = finish;
-
-  always_ff @(posedge valid_clk or negedge rst_n)
-    if (!rst_n) TS_VALID <= 1'b0;
-    else        TS_VALID <= finish;
+  assign out_en = TS_VALID || run[0] == 4'd1 || run[1] == 4'd1;
 
   always_ff @(posedge out_clk or negedge rst_n)
     if (!rst_n) begin
-      TS_OFFSET <= '0;
-      CAL       <= '0;
+      TS_VALID <= 1'b0;
+      which    <= 1'b0;
     end else begin
-      TS_OFFSET <= offset;
-      CAL       <= {4'b0000, divisor};
+      TS_VALID <= run[0] == 4'd1 || run[1] == 4'd1;
+      if (run[0] == 4'd1 || run[1] == 4'd1) which <= run[1] == 4'd1;
     end
 
-  // One for every edge that is not stamped
-  logic [7:0] miss_next;
+  assign TS_OFFSET = {2'b00, quotient[which]};
+  assign CAL       = {4'b0000, divisor[which]};
 
-  assign miss_next = MISS + {5'b0, new_edges} - {7'b0, stamp} + {7'b0, dropped};
-  assign miss_en   = dropped || edges_seen;
+  // One for every edge that is not stamped
+  assign miss_en = edges_seen || stamp_at[1] || dropped;
 
   always_ff @(posedge miss_clk or negedge rst_n)
     if (!rst_n) MISS <= '0;
-    else        MISS <= miss_next;
-
-  // -------------------------------------------------------------------
-  // Arming and level enables
-  // -------------------------------------------------------------------
-
-  assign arm_en   = (arm_state == WAKE) || open_now || opena || stamp ||
-                    (arm_state == BUSY && rearm) ||
-                    (arm_state == BLANK && (edges_seen || blank_count == 2'd2));
-  assign blank_en = open_now ||
-                    (arm_state == BLANK && !edges_seen && blank_count != 2'd2);
-  assign ready_en = !READY;
-
-  // In BUSY the level is read only at re-arm, in the cycle after edge
-  // k+8, so the synchroniser is clocked there and on the two edges before
-  assign level_en = !armed &&
-                    !(arm_state == BUSY && !(|at_k[8:6]));
+    else        MISS <= MISS + {6'b0, new_edges} - {7'b0, stamp_at[1]} + {7'b0, dropped};
 
 endmodule
 
@@ -980,16 +1050,133 @@ endmodule
 // bank input or a clock past them
 // =====================================================================
 
-// Bank hold gate: NOT(d AND pass), all ones while pass is low
+// Input pass gate: d AND pass, all zeros while pass is low
 (* keep_hierarchy *)
-module conv_ctrl_hold #(
+module conv_ctrl_pass #(
   parameter int WIDTH = 1
 ) (
   input  logic [WIDTH-1:0] d,
   input  logic             pass,
-  output logic [WIDTH-1:0] q_n
+  output logic [WIDTH-1:0] q
 );
-  assign q_n = ~(d & {WIDTH{pass}});
+  assign q = d & {WIDTH{pass}};
+endmodule
+
+// a >= b over 14 bits from a tree of carry generate and propagate pairs,
+// four levels deep; the levels are kept, so that mapping does not fold
+// them back into a ripple carry
+(* keep_hierarchy *)
+module conv_ctrl_at_least (
+  input  logic [13:0] a,
+  input  logic [13:0] b,
+  output logic        at_least
+);
+  (* keep *) logic [15:0] g1;
+  (* keep *) logic [15:0] p1;
+  (* keep *) logic [7:0]  g2;
+  (* keep *) logic [7:0]  p2;
+  (* keep *) logic [3:0]  g3;
+  (* keep *) logic [3:0]  p3;
+  (* keep *) logic [1:0]  g4;
+  (* keep *) logic [1:0]  p4;
+
+  // a + ~b + 1 carries out where a >= b; the +1 enters as bit 0
+  assign g1 = {1'b0, a & ~b, 1'b1};
+  assign p1 = {1'b1, a | ~b, 1'b0};
+
+  for (genvar i = 0; i < 8; i++) begin : g_level2
+    assign g2[i] = g1[2*i+1] | (p1[2*i+1] & g1[2*i]);
+    assign p2[i] = p1[2*i+1] & p1[2*i];
+  end
+  for (genvar i = 0; i < 4; i++) begin : g_level3
+    assign g3[i] = g2[2*i+1] | (p2[2*i+1] & g2[2*i]);
+    assign p3[i] = p2[2*i+1] & p2[2*i];
+  end
+  for (genvar i = 0; i < 2; i++) begin : g_level4
+    assign g4[i] = g3[2*i+1] | (p3[2*i+1] & g3[2*i]);
+    assign p4[i] = p3[2*i+1] & p3[2*i];
+  end
+
+  assign at_least = g4[1] | (p4[1] & g4[0]);
+endmodule
+
+// A = X - D/8 - offset, and whether it is at least zero: the sign from a
+// carry-save level and a carry tree, the value from an adder beside them
+(* keep_hierarchy *)
+module conv_ctrl_back (
+  input  logic [12:0] span,
+  input  logic [9:0]  period,
+  input  logic [4:0]  offset,
+  output logic [12:0] back,
+  output logic        fits
+);
+  logic [14:0] x;
+  logic [14:0] y;
+  logic [14:0] z;
+  logic [14:0] sum;
+  logic [14:0] carry;
+  logic        carry_out;
+
+  // x - period - offset = x + ~period + ~offset + 2, fifteen bits wide
+  assign x     = {{2{span[12]}}, span};
+  assign y     = ~{5'b0, period};
+  assign z     = ~{{10{offset[4]}}, offset};
+  assign sum   = x ^ y ^ z;
+  assign carry = {(x[13:0] & y[13:0]) | (x[13:0] & z[13:0]) | (y[13:0] & z[13:0]), 1'b1};
+  assign back  = span - {3'b0, period} - {{8{offset[4]}}, offset};
+
+  // the carry into bit 14 of sum + carry + 1
+  conv_ctrl_carry carry_14 (.a(sum[13:0]), .b(carry[13:0]), .carry(carry_out));
+
+  assign fits = !(sum[14] ^ carry[14] ^ carry_out);
+endmodule
+
+// Carry out of a + b + 1 over 14 bits from a tree of generate and
+// propagate pairs, four levels deep; the levels are kept, so that mapping
+// does not fold them back into a ripple carry
+(* keep_hierarchy *)
+module conv_ctrl_carry (
+  input  logic [13:0] a,
+  input  logic [13:0] b,
+  output logic        carry
+);
+  (* keep *) logic [15:0] g1;
+  (* keep *) logic [15:0] p1;
+  (* keep *) logic [7:0]  g2;
+  (* keep *) logic [7:0]  p2;
+  (* keep *) logic [3:0]  g3;
+  (* keep *) logic [3:0]  p3;
+  (* keep *) logic [1:0]  g4;
+  (* keep *) logic [1:0]  p4;
+
+  assign g1 = {1'b0, a & b, 1'b1};
+  assign p1 = {1'b1, a | b, 1'b0};
+
+  for (genvar i = 0; i < 8; i++) begin : g_level2
+    assign g2[i] = g1[2*i+1] | (p1[2*i+1] & g1[2*i]);
+    assign p2[i] = p1[2*i+1] & p1[2*i];
+  end
+  for (genvar i = 0; i < 4; i++) begin : g_level3
+    assign g3[i] = g2[2*i+1] | (p2[2*i+1] & g2[2*i]);
+    assign p3[i] = p2[2*i+1] & p2[2*i];
+  end
+  for (genvar i = 0; i < 2; i++) begin : g_level4
+    assign g4[i] = g3[2*i+1] | (p3[2*i+1] & g3[2*i]);
+    assign p4[i] = p3[2*i+1] & p3[2*i];
+  end
+
+  assign carry = g4[1] | (p4[1] & g4[0]);
+endmodule
+
+// An adder kept apart, so that a choice made after it, which comes late,
+// is not moved ahead of it
+(* keep_hierarchy *)
+module conv_ctrl_add (
+  input  logic [12:0] a,
+  input  logic [12:0] b,
+  output logic [12:0] sum
+);
+  assign sum = a + b;
 endmodule
 
 // Clock gate for rising-edge registers: hold changes only while clk is high
@@ -1002,17 +1189,6 @@ module conv_ctrl_gate (
   assign gated = clk | hold;
 endmodule
 
-// Clock gate for registers written on clk's falling edge, parked high:
-// pass changes only while clk is low
-(* keep_hierarchy *)
-module conv_ctrl_fall_gate (
-  input  logic clk,
-  input  logic pass,
-  output logic gated
-);
-  assign gated = ~(clk & pass);
-endmodule
-
 // Clock gate parked low: pass changes only while clk is low
 (* keep_hierarchy *)
 module conv_ctrl_and_gate (
@@ -1021,4 +1197,31 @@ module conv_ctrl_and_gate (
   output logic gated
 );
   assign gated = clk & pass;
+endmodule
+
+// Clock gate for rclk's falling edge with an enable from outside rclk's
+// domain: a latch reads it while clk is high
+(* keep_hierarchy *)
+module conv_ctrl_latch_gate (
+  input  logic clk,
+  input  logic pass,
+  output logic gated
+);
+  logic held;
+  always_latch
+    if (clk) held = pass;
+  assign gated = ~clk & held;
+endmodule
+
+// Bank B's open request: the falling-edge parity against its rising-edge
+// copy, lrst_n until the logic is released
+(* keep_hierarchy *)
+module conv_ctrl_open (
+  input  logic lrst_n,
+  input  logic rst_n,
+  input  logic fall,
+  input  logic rise,
+  output logic open
+);
+  assign open = lrst_n & (~rst_n | (fall ^ rise));
 endmodule

@@ -20,7 +20,7 @@ LOGIC_POWER_RATES := 0 5 15
 LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
-.PHONY: logic synth logic-test logic-test-netlist logic-power
+.PHONY: logic synth logic-test logic-test-netlist logic-power logic-sta
 
 # ---------------------------------------------------------------------
 # d_cosim image (Icarus); +vcd in sim_args dumps conv_ctrl.vcd
@@ -46,12 +46,21 @@ build/logic/conv_ctrl.syn.v: $(LOGIC_RTL) flow/synth.tcl
 # Testbenches: failures and checks, then reset_unknowns
 # ---------------------------------------------------------------------
 
-logic-test: build/logic/tb_conv_ctrl.vvp build/logic/tb_reset.vvp
+logic-test: build/logic/tb_conv_ctrl.vvp build/logic/tb_reset.vvp logic-zone-check
 	$(VVP) -n build/logic/tb_conv_ctrl.vvp > build/logic/tb_conv_ctrl.log
 	$(VVP) -n build/logic/tb_reset.vvp > build/logic/tb_reset.log
 	@grep -h -E '^[a-z_]+ = ' build/logic/tb_conv_ctrl.log build/logic/tb_reset.log
 	@grep -q '^failures = 0$$' build/logic/tb_conv_ctrl.log
 	@grep -q '^reset_unknowns = 0$$' build/logic/tb_reset.log
+
+# The zone check elaborates with jl's zone ending 2.0 states before its
+# switch point and must fail at 1.0
+.PHONY: logic-zone-check
+logic-zone-check:
+	@$(IVERILOG) -g2012 -o /dev/null -s conv_ctrl -Pconv_ctrl.JL_ZONE_LAST=100 $(LOGIC_RTL) || \
+	  { echo "zones 2.0 states from a switch point do not elaborate"; exit 1; }
+	@! $(IVERILOG) -g2012 -o /dev/null -s conv_ctrl -Pconv_ctrl.JL_ZONE_LAST=110 $(LOGIC_RTL) 2> /dev/null || \
+	  { echo "zones 1.0 state from a switch point elaborate"; exit 1; }
 
 build/logic/tb_conv_ctrl.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)
 	@mkdir -p $(@D)
@@ -74,17 +83,37 @@ logic-test-netlist: build/logic/tb_conv_ctrl_gates.vvp build/logic/tb_reset_gate
 
 # Icarus warns at every specify block of the cell models: kept in a log
 build/logic/tb_conv_ctrl_gates.vvp: build/logic/conv_ctrl.syn.v $(LOGIC_BENCH)
-	$(IVERILOG) -g2012 -o $@ -s tb_conv_ctrl $< $(LOGIC_CELLS) $(LOGIC_BENCH) 2> $@.log || { cat $@.log; exit 1; }
+	$(IVERILOG) -g2012 -DNETLIST -o $@ -s tb_conv_ctrl $< $(LOGIC_CELLS) $(LOGIC_BENCH) 2> $@.log || { cat $@.log; exit 1; }
 
 build/logic/tb_reset_gates.vvp: build/logic/conv_ctrl.syn.v $(LOGIC_RESET)
 	$(IVERILOG) -g2012 -o $@ -s tb_reset $< $(LOGIC_CELLS) $(LOGIC_RESET) 2> $@.log || { cat $@.log; exit 1; }
 
 # ---------------------------------------------------------------------
+# Timing estimate before placement: setup at slow, hold at fast
+# ---------------------------------------------------------------------
+
+# div at 0.8 x 8 x the ff-corner ring period
+LOGIC_DIV_NS ?= 1.95
+LOGIC_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+logic-sta: build/logic/conv_ctrl.syn.v tests/logic/sta_estimate.tcl
+	LIBERTY=$(LOGIC_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib NETLIST=$< DIV_NS=$(LOGIC_DIV_NS) CHECK=max \
+	  sta -no_init -exit tests/logic/sta_estimate.tcl > build/logic/sta_setup_slow.txt
+	LIBERTY=$(LOGIC_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib NETLIST=$< DIV_NS=$(LOGIC_DIV_NS) CHECK=min \
+	  sta -no_init -exit tests/logic/sta_estimate.tcl > build/logic/sta_hold_fast.txt
+	@grep -q 'slack' build/logic/sta_setup_slow.txt && grep -q 'slack' build/logic/sta_hold_fast.txt
+	@sed -n '/^max_delay/,/^Startpoint/p' build/logic/sta_setup_slow.txt | grep -E '^(max_delay|_|[a-z])' | grep -v Startpoint
+	@sed -n '/^min_delay/,/^Startpoint/p' build/logic/sta_hold_fast.txt | grep -E '^(min_delay|_|[a-z])' | grep -v Startpoint
+
+# ---------------------------------------------------------------------
 # Liberty power of the netlist at steady hit rates, banks transparent
 # ---------------------------------------------------------------------
 
+# energy a hit from the runs at 0 and 15 hits/us
 logic-power: $(foreach rate,$(LOGIC_POWER_RATES),build/logic/power_$(rate).txt)
 	@cat $^
+	@awk -F' = ' '/_0_per_us/ {p0 = $$2} /_15_per_us/ {p15 = $$2} \
+	  END {printf "logic_pj_per_hit = %.1f\n", (p15 - p0) / 15 * 1000}' $^
 
 build/logic/tb_power.vvp: $(LOGIC_RTL) $(LOGIC_POWER)
 	@mkdir -p $(@D)

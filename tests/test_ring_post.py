@@ -104,14 +104,55 @@ def test_held_bank_shift_has_its_sign():
 
 
 def test_missing_file_fails():
-    assert ring_post.main([os.path.join(CASES, "no_such_wave.txt")]) == 1
+    assert ring_post.main([os.path.join(CASES, "no_such_wave.txt")] + WINDOW_ARGS) == 1
 
 
 def test_garbled_file_fails():
-    assert ring_post.main([os.path.join(CASES, "garbled_wave.txt")]) == 1
+    assert ring_post.main([os.path.join(CASES, "garbled_wave.txt")] + WINDOW_ARGS) == 1
 
 
 def test_inner_nodes_get_their_short_names(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("time v(xdut.xcore.b_p0)\n0 1\n1e-12 1\n2e-12 1\n")
     assert "v(b_p0)" in ring_post.read_waves(str(path))
+
+
+WINDOW_ARGS = ["--windows", os.path.join(CASES, "windows_9_0.txt"), "--aperture-states", "0.5"]
+
+
+def test_zone_inside_window_gives_its_clearance():
+    # window 0 .. 9, arc 3.2 .. 4.0: 3.2 from the start, 5.0 from the end
+    assert ring_post.window_margin(0, 9, 3.2, 4.0) == pytest.approx(3.2)
+    assert ring_post.window_margin(0, 9, 6.5, 7.0) == pytest.approx(2.0)
+
+
+def test_zone_across_the_wrap():
+    # window 14 .. 5 wraps through 18; arc 16.5 .. 19.0 (1.0 after the wrap)
+    assert ring_post.window_margin(14, 5, 16.5, 19.0) == pytest.approx(2.5)
+
+
+def test_zone_outside_window_is_negative():
+    assert ring_post.window_margin(0, 9, 8.5, 9.5) == pytest.approx(-0.5)
+    assert ring_post.window_margin(0, 9, 17.0, 18.5) < 0
+
+
+def test_coarse_margin_takes_the_tighter_zone_in_both_orders():
+    # jp read in 0 .. 8, jl in 9 .. 17
+    tight_jp = {"jp_zone_lo": 9.6, "jp_zone_hi": 10.0, "jl_zone_lo": 3.0, "jl_zone_hi": 4.0}
+    tight_jl = {"jp_zone_lo": 13.0, "jp_zone_hi": 13.5, "jl_zone_lo": 0.7, "jl_zone_hi": 1.0}
+    assert ring_post.coarse_margin(tight_jp, 0, 9, 0.0) == pytest.approx(0.6)
+    assert ring_post.coarse_margin(tight_jl, 0, 9, 0.0) == pytest.approx(0.7)
+    assert ring_post.coarse_margin(tight_jl, 0, 9, 0.5) == pytest.approx(0.2)
+
+
+def test_windows_file_is_read_and_a_bad_one_fails(tmp_path):
+    assert ring_post.read_windows(os.path.join(CASES, "windows_9_0.txt")) == (9, 0)
+    bad = tmp_path / "windows.txt"
+    bad.write_text("first_jp = nine\n")
+    with pytest.raises(ring_post.WaveError):
+        ring_post.read_windows(str(bad))
+    bad.write_text("first_jl = 3\n")
+    with pytest.raises(ring_post.WaveError):
+        ring_post.read_windows(str(bad))
+    with pytest.raises(ring_post.WaveError):
+        ring_post.read_windows(str(tmp_path / "none.txt"))

@@ -168,10 +168,21 @@ def test_wrong_bank_sample_fails():
     converter = Converter()
     good = converter.waves(HITS[:1], [0.0])
     events = tdc_post.ring_post.state_events(good)
-    assert tdc_post.check_samples(good, events, "b", VDD / 2) > 20
+    checked, aperture = tdc_post.check_samples(good, events, VDD / 2)
+    assert checked > 20 and aperture == 0
     bad = converter.waves(HITS[:1], [0.0], wrong_sample=("b", 7))
-    with pytest.raises(tdc_post.WaveError, match="bank b sample"):
-        tdc_post.check_samples(bad, events, "b", VDD / 2)
+    with pytest.raises(tdc_post.WaveError, match="bank sample"):
+        tdc_post.check_samples(bad, events, VDD / 2)
+
+
+def test_common_aperture_is_taken_out():
+    # every latch samples 5 states early: the offset is common, so no sample is wrong
+    converter = Converter()
+    waves = converter.waves(HITS[:1], [0.0])
+    events = tdc_post.ring_post.state_events(waves)
+    shifted = [(t - 5 * LSB, state) for t, state in events]
+    checked, aperture = tdc_post.check_samples(waves, shifted, VDD / 2)
+    assert -5 <= aperture <= -4
 
 
 def test_misses_expected_and_counted():

@@ -26,27 +26,35 @@ module core_model (
   // Settings, changed by the testbench while EN is low
   // -------------------------------------------------------------------
 
-  real    lsb         = 30.0;    // ps a state; the ring period is 18 states
-  real    lambda      = 2.5;     // states from F 0->1 (9->10) to the jp (jl) change
-  real    jskew       = 0.0;     // jlatch sampling instant after the fine latches', states
-  real    div_delay   = 80.0;    // jp[3] change to div at the logic
-  real    rx_delay    = 100.0;   // pin to receiver output
-  real    clk_delay   = 150.0;   // receiver to rclk and hitc (clkbuf)
-  real    hit_skew    = 0.0;     // hitc against rclk, above -clk_delay
-  real    gate_delay  = 120.0;   // receiver to bank gate (gdrv)
-  real    open_delay  = 150.0;   // opena/openb to bank gate (logicin, gdrv)
-  real    q_delay     = 40.0;    // gate closing to latch outputs settled
-  real    ring_delay  = 500.0;   // EN to ring release
-  real    lrst_delay  = 900.0;   // EN to lrst_n
-  real    bubble_rate = 0.25;    // share of samples with one bubble at the code's edge
-  logic   transparent = 1'b0;    // open banks follow the ring, else read x
-  integer seed        = 1;
+  // Johnson zones in states of F: jp steps somewhere in
+  // [jp_first, jp_first + jp_width], each bit and direction at its own
+  // place in the zone (rising bits early, falling bits late); jl copies
+  // jp and steps in [jl_first, jl_first + jl_width] after it.
+  real    lsb          = 30.0;    // ps a state; the ring period is 18 states
+  real    jp_first     = 14.0;
+  real    jp_width     = 3.6;
+  real    jl_first     = 4.5;
+  real    jl_width     = 3.6;
+  real    jskew        = 0.0;     // jlatch sampling instant after the fine latches', states
+  real    div_delay    = 80.0;    // jp[3] change to div at the logic
+  real    rx_delay     = 100.0;   // pin to receiver output
+  real    clk_delay    = 150.0;   // receiver to rclk and hitc (clkbuf)
+  real    hit_skew     = 0.0;     // hitc against rclk, above -clk_delay
+  real    gate_delay   = 120.0;   // receiver to bank gate (gdrv)
+  real    open_delay   = 150.0;   // opena/openb to bank gate (logicin, gdrv)
+  real    q_delay      = 40.0;    // gate closing to latch outputs settled
+  real    release_delay = 40.0;   // gate opening to latch outputs at their open level
+  real    ring_delay   = 500.0;   // EN to ring release
+  real    lrst_delay   = 900.0;   // EN to lrst_n
+  real    bubble_rate  = 0.25;    // share of samples with one bubble at the code's edge
+  logic   open_level   = 1'bx;    // latch outputs toward the logic while a bank is open
+  integer seed         = 1;
 
-  real    ring_start;            // ring release time
-  real    phase_start;           // ring phase at release, states in [0, 1)
+  real    ring_start;             // ring release time
+  real    phase_start;            // ring phase at release, states in [0, 1)
 
   // -------------------------------------------------------------------
-  // Ring phase and prescaler state at a time
+  // Ring phase and prescaler state
   // -------------------------------------------------------------------
 
   // states since the ring reset, counted from F = 0
@@ -62,13 +70,45 @@ module core_model (
     floor_int = n;
   endfunction
 
-  // jp steps lambda after every F 0->1, jl copies jp lambda after every F 9->10
+  function automatic real fmod(input real x, input real m);
+    fmod = x - m * $floor(x / m);
+  endfunction
+
+  // Step n of the count (n to n+1) changes bit n mod 4, rising for
+  // n mod 8 below 4; its place in the zone, as a fraction of the width
+  function automatic real step_place(input integer n);
+    integer b;
+    b = n % 4;
+    if ((n % 8) < 4) step_place = $itor(b) / 7.0;
+    else             step_place = $itor(b + 4) / 7.0;
+  endfunction
+
+  // jp's first step follows the first c edge (F 0 -> 1, at psi 1) by its
+  // lag; jl copies each count jp sets, its zone the forward gap later
+  function automatic real jp_step(input integer n);
+    jp_step = 18.0 * $itor(n) + 1.0 + fmod(jp_first - 1.0, 18.0) + jp_width * step_place(n);
+  endfunction
+
+  function automatic real jl_step(input integer n);
+    jl_step = 18.0 * $itor(n) + 1.0 + fmod(jp_first - 1.0, 18.0) + fmod(jl_first - jp_first, 18.0) +
+              jl_width * step_place(n);
+  endfunction
+
+  // counts at phase p: steps at or before p
   function automatic integer jp_count(input real p);
-    jp_count = floor_int((p + 17.0 - lambda) / 18.0);
+    integer n;
+    n = floor_int((p - 1.0 - fmod(jp_first - 1.0, 18.0)) / 18.0) - 1;
+    if (n < 0) n = 0;
+    while (jp_step(n) <= p) n = n + 1;
+    jp_count = n;
   endfunction
 
   function automatic integer jl_count(input real p);
-    jl_count = floor_int((p + 8.0 - lambda) / 18.0);
+    integer n;
+    n = floor_int((p - 1.0 - fmod(jp_first - 1.0, 18.0) - fmod(jl_first - jp_first, 18.0)) / 18.0) - 1;
+    if (n < 0) n = 0;
+    while (jl_step(n) <= p) n = n + 1;
+    jl_count = n;
   endfunction
 
   function automatic logic [3:0] johnson(input integer count);
@@ -115,6 +155,17 @@ module core_model (
     draw = (r & 32'h7fff_ffff) % range;
   endfunction
 
+  // A bank's sample at closing time t: code, jp and jl
+  function automatic logic [16:0] bank_sample(input real t);
+    real  p;
+    real  pj;
+    logic bubble;
+    p      = psi(t);
+    pj     = p + jskew;
+    bubble = draw(1000) < $rtoi(bubble_rate * 1000.0);
+    bank_sample = {johnson(jl_count(pj)), johnson(jp_count(pj)), code(floor_int(p) % 18, bubble)};
+  endfunction
+
   // -------------------------------------------------------------------
   // Receivers, gated by EN
   // -------------------------------------------------------------------
@@ -138,6 +189,7 @@ module core_model (
   // -------------------------------------------------------------------
 
   integer wake = 0;
+  real    lrst_time;
 
   // unknown at power-up, then reset
   initial begin
@@ -146,6 +198,7 @@ module core_model (
     div         = 1'b0;
     ring_start  = 1.0e30;
     phase_start = 0.0;
+    lrst_time   = 1.0e30;
   end
 
   always @(negedge EN) begin
@@ -153,16 +206,19 @@ module core_model (
     lrst_n     = 1'b0;
     div        = 1'b0;
     ring_start = 1.0e30;
+    lrst_time  = 1.0e30;
   end
 
+  // div follows jp[3]: up at count 3 -> 4, down at 7 -> 0
   always @(posedge EN) begin : run
     integer this_wake;
-    integer step;
+    integer n;
     real    t_next;
     wake        = wake + 1;
     this_wake   = wake;
     phase_start = $itor(draw(1000)) / 1000.0;
     ring_start  = $realtime + ring_delay;
+    lrst_time   = $realtime + lrst_delay;
     fork
       begin
         #(lrst_delay);
@@ -170,15 +226,13 @@ module core_model (
       end
     join_none
 
-    // div follows jp[3]: up at 3->4, down at 7->0
-    step = 0;
+    n = 3;
     forever begin
-      t_next = ring_start + (18.0 * step + 1.0 + lambda - phase_start) * lsb + div_delay;
+      t_next = ring_start + (jp_step(n) - phase_start) * lsb + div_delay;
       #(t_next - $realtime);
       if (wake != this_wake) disable run;
-      if ((step + 1) % 8 == 4) div = 1'b1;
-      if ((step + 1) % 8 == 0) div = 1'b0;
-      step = step + 1;
+      div = ((n % 8) == 3);
+      n   = n + 4;
     end
   end
 
@@ -203,11 +257,11 @@ module core_model (
 
   always @(posedge hit_gate_in or negedge EN) ga = 1'b0;
   always @(posedge ref_gate_in or negedge EN) gb = 1'b0;
-  always @(open_a or hit_gate_in) if (open_a && !hit_gate_in && EN) ga = 1'b1;
-  always @(open_b or ref_gate_in) if (open_b && !ref_gate_in && EN) gb = 1'b1;
+  always @(open_a or hit_gate_in) if (open_a === 1'b1 && !hit_gate_in && EN) ga = 1'b1;
+  always @(open_b or ref_gate_in) if (open_b === 1'b1 && !ref_gate_in && EN) gb = 1'b1;
 
   // -------------------------------------------------------------------
-  // Banks: unknown while open, the ring's state once closed
+  // Banks: the ring's state once closed, open_level while open
   // -------------------------------------------------------------------
 
   initial begin
@@ -217,59 +271,8 @@ module core_model (
     jb = '0;
   end
 
-  function automatic logic [16:0] bank_sample(input real t);
-    real    p;
-    real    pj;
-    logic   bubble;
-    p      = psi(t);
-    pj     = p + jskew;
-    bubble = draw(1000) < $rtoi(bubble_rate * 1000.0);
-    bank_sample = {johnson(jl_count(pj)), johnson(jp_count(pj)),
-                   code(floor_int(p) % 18, bubble)};
-  endfunction
-
-  always @(negedge EN) begin
-    qa = '0;
-    ja = '0;
-    qb = '0;
-    jb = '0;
-  end
-
-  // An open bank follows the ring state by state, as its latches do
-  function automatic logic [16:0] ring_word(input real t);
-    real p;
-    p = psi(t);
-    ring_word = {johnson(jl_count(p)), johnson(jp_count(p)), code(floor_int(p) % 18, 1'b0)};
-  endfunction
-
-  function automatic real next_state_time(input real t);
-    if (t < ring_start) next_state_time = t + lsb;
-    else                next_state_time = ring_start + ($itor(floor_int(psi(t))) + 1.0 - phase_start) * lsb;
-  endfunction
-
-  always @(posedge ga)
-    if (!transparent) begin
-      qa = 'x;
-      ja = 'x;
-    end else begin : follow_a
-      #(q_delay);
-      while (ga === 1'b1) begin
-        {ja, qa} = ring_word($realtime - q_delay);
-        #(next_state_time($realtime - q_delay) + q_delay - $realtime + 0.001);
-      end
-    end
-
-  always @(posedge gb)
-    if (!transparent) begin
-      qb = 'x;
-      jb = 'x;
-    end else begin : follow_b
-      #(q_delay);
-      while (gb === 1'b1) begin
-        {jb, qb} = ring_word($realtime - q_delay);
-        #(next_state_time($realtime - q_delay) + q_delay - $realtime + 0.001);
-      end
-    end
+  always @(posedge ga) {ja, qa} <= #(release_delay) {17{open_level}};
+  always @(posedge gb) {jb, qb} <= #(release_delay) {17{open_level}};
 
   always @(negedge ga) begin : hold_a
     logic [16:0] s;
@@ -283,6 +286,11 @@ module core_model (
     s = bank_sample($realtime);
     if (EN) {jb, qb} <= #(q_delay) s;
     else    {jb, qb} <= '0;
+  end
+
+  always @(negedge EN) begin
+    {ja, qa} <= '0;
+    {jb, qb} <= '0;
   end
 
 endmodule

@@ -11,7 +11,7 @@ module tb_power;
   localparam real T_START   = 300000.0; // ps, window start
 
   // -------------------------------------------------------------------
-  // Core model, banks transparent while open, and the logic
+  // Core model, latch outputs at a fixed level while open, and the logic
   // -------------------------------------------------------------------
 
   logic        EN     = 1'b0;
@@ -63,14 +63,14 @@ module tb_power;
   always @(negedge rclk) if (TS_VALID === 1'b1) stamps = stamps + 1;
 
   // -------------------------------------------------------------------
-  // Run: +rate=hits per us, +window=ns, +vcd=file, +transparent=0 for
-  // banks that read x while open
+  // Run: +rate=hits per us, +window=ns, +vcd=file, +open_level=1 or x
+  // for the level the latch outputs take while their bank is open
   // -------------------------------------------------------------------
 
   real    rate;
   real    window;
   string  dump;
-  integer transparent;
+  string  level;
   integer seed = 3;
   integer hits = 0;
   real    t_hit;
@@ -81,11 +81,10 @@ module tb_power;
     if (!$value$plusargs("rate=%f", rate))               rate        = 0.0;
     if (!$value$plusargs("window=%f", window))           window      = 2000.0;
     if (!$value$plusargs("vcd=%s", dump))                dump        = "conv_ctrl_power.vcd";
-    if (!$value$plusargs("transparent=%d", transparent)) transparent = 1;
-    core.lsb         = 30.0;
-    core.lambda      = 2.5;
-    core.transparent = transparent[0];
-    core.seed        = 5;
+    if (!$value$plusargs("open_level=%s", level))        level       = "0";
+    core.lsb        = 30.0;
+    core.open_level = (level == "1") ? 1'b1 : (level == "x") ? 1'bx : 1'b0;
+    core.seed       = 5;
     $dumpfile(dump);
     $dumpvars(0, dut.rclk, dut.lrst_n, dut.hitc, dut.ga, dut.gb, dut.div,
               dut.qa, dut.ja, dut.qb, dut.jb);

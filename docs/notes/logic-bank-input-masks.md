@@ -22,3 +22,11 @@ gate), so no optimisation crosses it and the bank bit drives only a plain NAND i
 nothing in Liberty while the output holds. The clock gates are kept cells too (`conv_ctrl_gate`,
 `conv_ctrl_fall_gate`, `conv_ctrl_and_gate`), after synthesis had built them all from one shared
 `~rclk` inverter. The hierarchy is flattened once the cells are mapped.
+
+Since the bank latches hold their outputs at a fixed level while open, bank A is decoded straight
+from `qa`, which changes only as the bank closes and opens. Bank B's bits meet kept AND gates
+(`conv_ctrl_pass`) on their way to the taken sample and the early sample, open only in the cycle
+that takes them; the clock gates are `conv_ctrl_gate`, `conv_ctrl_and_gate` and
+`conv_ctrl_latch_gate`. The late sample, taken as bank A closes at any time, reads `qb` raw: its nine
+flops rest with the clock low, where each change of `qb` costs the D pin about 12 fJ, about 23 uW in
+all with no hits.

@@ -20,3 +20,7 @@ the missed edge had left between them.
 
 The bench shifts C by an even number of steps, so C's low bit, and with it its relation to the copy,
 is kept. It moves C while div is high, where the counter's per-bit clock enables have settled.
+
+Since calibration runs in frames, the bench no longer moves C: a frame spans 8 reference cycles and C
+with its Johnson count wraps every 256 ring cycles, so frames cross the wrap by themselves (the bench
+prints `frames_across_wrap`), and every third wake still releases `lrst_n` after the first div edge.

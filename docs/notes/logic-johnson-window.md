@@ -18,8 +18,13 @@ farther from the change point than the samples in that state can be.
 
 ## Fix
 
-The window is placed about each state's centre, F + 0.5. The jp window is the nine states
-[F0, F0+8] centred between the jp change (1 + lambda) and the jl change (10 + lambda), with
-F0 = floor(lambda + 6), so both sides keep 4 states or more for lambda from 1.5 to 3.5 states. Code
-bit F0-1 is high in exactly those nine states, so the choice is one voted bit (`WINDOW_BIT`). The
-offset sweep of -4 to +4 states passes at every lambda.
+The window is placed about each state's centre, F + 0.5, so both sides kept 4 states or more for a
+change 1.5 to 3.5 states after the copy's clock.
+
+Since then the measured zones (jp about 13 to 16.6 states after its clock, jl likewise after c) have
+replaced that single lag: `conv_ctrl` takes each zone's earliest and latest F (`JP_ZONE_FIRST`,
+`JP_ZONE_LAST`, `JL_ZONE_FIRST`, `JL_ZONE_LAST`, tenths of a state), puts one switch point on the
+whole state farthest from both zones in each gap, and places a state's samples by their state's
+lower edge, so a switch point's clearance to a zone is what the samples of the states beside it
+keep. Elaboration fails below 1.5 states (`make logic-test` checks that it does), and the bench
+sweeps coarse-against-fine offsets of -4 to +4 states with the zones moved to match.

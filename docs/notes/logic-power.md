@@ -36,6 +36,25 @@ read x while open). The IP's 7 mW leaves the logic about 0.6 mW at 15 hits/us.
 The logic now draws 0.50, 0.67 and 1.00 mW (0.53, 0.70 and 1.04 mW with banks reading x), about
 33 pJ a hit, on 331 registers and 1945 cells (463 and 2118 before).
 
+## Since calibration runs in frames
+
+The same runs (`make logic-power`, 30 ps LSB, latch outputs at 0 while their bank is open, typical
+Liberty, 2 us window) give 0.465, 0.665 and 1.049 mW at 0, 5 and 15 hits/us, 38.9 pJ a hit, on 407
+registers and 3704 cells. The stamp no longer reads a history, but a frame takes bank B every eight
+cycles, and the period is estimated from the frame.
+
+- Every cycle, about 0.25 mW: C's capture on each rising edge (6 flops, 57 uW), the div domain
+  (count, its parity and the copy, 45 uW), bank B's open request and the frame phase (46 uW), the
+  late sample's D pins (23 uW, see `logic-bank-input-masks.md`), `hit_meta` (11 uW) and the clock
+  gates with the rclk inverter (about 60 uW). The stamp and frame stages sit behind one falling-edge
+  gate each, and stamps and frames have token clocks of their own, which took the figure with no
+  hits from 0.50 to 0.45 mW; the binary phase count, whose low bit gives openb through one XOR,
+  costs 15 uW of that back.
+- Every frame, about 0.13 mW: the taken sample (23 flops, 47 uW), the two frame states, their
+  difference, D and the period estimate.
+- Per hit, the two dividers take about 14 pJ (six radix-4 steps, their counters, the quotient
+  digits and D, 2D, 3D), the rest of the stamp (samples, decode, span, cases, arming) about 25 pJ.
+
 ## Not met
 
 0.6 mW at 15 hits/us is not reached. Of the 0.50 mW with no hits, about 0.40 mW goes to taking
@@ -43,3 +62,8 @@ each bank-B sample into the history (19 register writes a cycle, their clock gat
 and the hold gates), which every stamp needs because k-1 and k are known only after the hit; the div
 domain takes 0.05 mW. Per hit, the divider takes about 12 pJ, and meeting the slow corner cost about
 10 pJ (see `logic-slow-corner.md`).
+
+Still not met with frames: 0.3 mW with no hits and 15 pJ a hit. The per-cycle part alone is near
+0.25 mW, and the divider near 14 pJ; meeting both needs C captured only for the samples that are
+taken, a cheaper division (one divider, or a reciprocal of D per frame paid for by fewer stamp
+stages), and fewer registers in the stamp path.

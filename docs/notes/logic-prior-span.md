@@ -18,3 +18,7 @@ modulo 2^14 gave a large wrong value.
 
 Both fields of the difference are negated before the span is taken, and the register holds
 S_A - S_B(k-1) itself. The bench's bit-exact check against the model's arithmetic passes.
+
+Since calibration runs in frames, A = S_B(m-1) - S_A comes from X = S_B(m) - S_A less the period,
+as one signed sum (`conv_ctrl_back`), and no negated span is formed; the bit-exact check still
+covers it.

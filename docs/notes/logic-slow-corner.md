@@ -28,3 +28,14 @@ same estimate the logic now stands at -0.31 ns on rclk, +0.09 ns on the clock ga
 written on rclk's falling edge and read at least 1.5 cycles later: the flow must carry a two-cycle
 setup exception from the entries' code registers (clocks `g_entry[*].code_clk`) to the decoded
 sample registers, without which the estimate is -1.17 ns. The pipeline costs about 10 pJ a hit.
+
+## Since calibration runs in frames
+
+`make logic-sta` runs the same estimate (`tests/logic/sta_estimate.tcl`: OpenSTA, slow Liberty
+1.08 V 125 C for setup and fast 1.32 V -40 C for hold, 5% derate, ideal clocks, rclk 4 ns, div
+1.95 ns, before placement) with no exception: rclk setup +0.08 ns (worst at the span X of a
+stamp), clock gating checks +0.26 ns, div +0.45 ns, hold +0.12 ns. No history is
+left, so no multicycle path is needed (see `logic-stage-timing.md`). The reset's recovery
+(group `asynchronous`) stands at -2.44 ns, -5.54 ns before: `rst_n` drives about 300 reset pins
+unbuffered and is released while rclk is high, half a cycle before the falling-edge registers; the
+flow's buffer tree for that net has about 2 ns to meet it.
