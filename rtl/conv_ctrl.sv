@@ -6,11 +6,13 @@
 
 module conv_ctrl #(
   // Johnson change zones as the logic sees them: earliest and latest fine
-  // state F in tenths of a state, LAST below FIRST for a zone that wraps
-  parameter int JP_ZONE_FIRST = 140,
-  parameter int JP_ZONE_LAST  = 176,
-  parameter int JL_ZONE_FIRST = 45,
-  parameter int JL_ZONE_LAST  = 81
+  // state F in tenths of a state, LAST below FIRST for a zone that wraps.
+  // The union over every corner and both temperature ends of the prescaler
+  // bench (schematic): jp 12.98 to 14.60, jl 4.15 to 7.08, rounded outward.
+  parameter int JP_ZONE_FIRST = 129,
+  parameter int JP_ZONE_LAST  = 147,
+  parameter int JL_ZONE_FIRST = 41,
+  parameter int JL_ZONE_LAST  = 72
 ) (
   input  logic        rclk,
   input  logic        lrst_n,

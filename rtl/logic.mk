@@ -54,12 +54,13 @@ logic-test: build/logic/tb_conv_ctrl.vvp build/logic/tb_reset.vvp logic-zone-che
 	@grep -q '^reset_unknowns = 0$$' build/logic/tb_reset.log
 
 # The zone check elaborates with jl's zone ending 2.0 states before its
-# switch point and must fail at 1.0
+# switch point and must fail at 1.0 (jp 14.0 to 17.6, jl from 4.5)
+ZONE_CHECK := -Pconv_ctrl.JP_ZONE_FIRST=140 -Pconv_ctrl.JP_ZONE_LAST=176 -Pconv_ctrl.JL_ZONE_FIRST=45
 .PHONY: logic-zone-check
 logic-zone-check:
-	@$(IVERILOG) -g2012 -o /dev/null -s conv_ctrl -Pconv_ctrl.JL_ZONE_LAST=100 $(LOGIC_RTL) || \
+	@$(IVERILOG) -g2012 -o /dev/null -s conv_ctrl $(ZONE_CHECK) -Pconv_ctrl.JL_ZONE_LAST=100 $(LOGIC_RTL) || \
 	  { echo "zones 2.0 states from a switch point do not elaborate"; exit 1; }
-	@! $(IVERILOG) -g2012 -o /dev/null -s conv_ctrl -Pconv_ctrl.JL_ZONE_LAST=110 $(LOGIC_RTL) 2> /dev/null || \
+	@! $(IVERILOG) -g2012 -o /dev/null -s conv_ctrl $(ZONE_CHECK) -Pconv_ctrl.JL_ZONE_LAST=110 $(LOGIC_RTL) 2> /dev/null || \
 	  { echo "zones 1.0 state from a switch point elaborate"; exit 1; }
 
 build/logic/tb_conv_ctrl.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)

@@ -11,10 +11,10 @@
 module tb_unit #(
   parameter int CONFIG        = 0,
   // zones as elaborated in the logic, tenths of a state
-  parameter int JP_ZONE_FIRST = 140,
-  parameter int JP_ZONE_LAST  = 176,
-  parameter int JL_ZONE_FIRST = 45,
-  parameter int JL_ZONE_LAST  = 81
+  parameter int JP_ZONE_FIRST = 129,
+  parameter int JP_ZONE_LAST  = 147,
+  parameter int JL_ZONE_FIRST = 41,
+  parameter int JL_ZONE_LAST  = 72
 );
 
   localparam real    T_REF     = 4000.0;   // ps

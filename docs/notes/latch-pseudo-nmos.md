@@ -1,13 +1,15 @@
 <!-- ===================================================================
      latch-pseudo-nmos.md : the pseudo-NMOS sampling latch, first cut
      =================================================================== -->
-# Latch: pseudo-NMOS redesign, tracking, rise/fall symmetry, supply
+# Latch: pseudo-NMOS redesign, tracking, rise/fall symmetry, input load, supply
 
-The static CMOS latch (29 devices) became a pseudo-NMOS sampling latch of 20 devices: a DCVSL
-front end on the rail pair with one pair of long-channel loads gated by `pd`, an NMOS pass pair on
-`g`, a weak keeper, and a gated output (q low while g is high, the sample once g falls) with an
-unloaded twin. Three failures were met on the way; each is below with its cause and fix. Figures
-are from `signoff sim ... latch` on the schematic (bench `latch`, run folders `build/signoff/h2_latch_corners` and `h2_latch_temps`).
+The static CMOS latch (29 devices) became a pseudo-NMOS sampling latch, first of 20 devices and now
+of 18: a DCVSL front end on the rail pair with one pair of long-channel loads gated by `pd`, two NMOS
+writes whose gates are the front-end nodes, one tail on `g`, a keeper, a power-down clamp and a gated
+output (q low while g is high, the sample once g falls). The failures met on the way are below, each
+with its cause and fix. Figures are from `signoff sim ... latch` on the schematic (bench `latch`);
+the first cut's runs are in `build/signoff/h2_latch_corners` and `h2_latch_temps`, the present
+cell's in `build/signoff/h2b_latch_CORNER`.
 
 ## Failure 1: the latch did not follow the ring
 
@@ -36,44 +38,60 @@ With the gated NOR on y alone, the rising aperture came 13.6 ps before the falli
 run). Cause: y carried the NOR's gates and its switching kick, yb did not, so y followed ap more
 slowly than yb followed an. Fix: an unloaded twin stage on yb (its output carries the same 5 fF) and
 one shared PMOS on g for both stacks, so both keeper nodes see the same load and the same kick.
+The twin was removed in the present cell (failure 5).
 
-| corner | ap_rise_ps | ap_fall_ps | ap_diff_ps | tq_ns | track_frac |
-|---|---|---|---|---|---|
-| tt 1.20 V 27 C | -128.3 | -129.1 | 0.78 | 0.143 | 0.88 |
-| ss 1.08 V 85 C | -204.6 | -205.2 | 0.55 | 0.238 | 0.52 |
-| ff 1.32 V -40 C | -85.1 | -85.6 | 0.48 | 0.086 | 0.82 |
-| sf 1.08 V -40 C | -179.1 | -180.5 | 1.40 | 0.153 | 0.85 |
-| fs 1.08 V 85 C | -157.0 | -157.9 | 0.89 | 0.196 | 0.84 |
-| tt 1.20 V -40 C | -127.1 | -128.0 | 0.88 | 0.136 | 0.92 |
-| tt 1.20 V 85 C | -131.8 | -132.5 | 0.68 | 0.146 | 0.83 |
+## Failure 4: the input load moved with g (R11)
+
+With a pass pair between the front end and the keeper, dp's input capacitance changed by -36 aF (ff)
+to -100 aF (fs) between g high and g low (`cin_delta_af`, charge into dp over a 30 ps edge and 60 ps
+after it, on about 800 aF), and the whole core's ring period moved by 1715 ppm at tt between bank A
+held and open (ring bench `held_shift_ppm` at tt, schematic), against 50 ppm. Cause: the input devices'
+sources were on vss, but with g high the front-end node also drove y and the keeper through the pass
+device; it swung more slowly, so the Miller charge through the input device's overlap came later.
+Fix: the pass pair became two NMOS writes, gate on an (pulls y) and gate on ap (pulls yb), over one
+shared tail on g. The front-end nodes drive only gates whose sources do not follow g, so nothing they
+drive changes with g. The tail costs one device over the pass pair; the twin output stage (3 devices)
+is gone, so the cell went from 20 to 18 devices.
+
+## Failure 5: without the twin, y was slow again
+
+With equal writes (0.3 um) the rising aperture came 11.7 ps before the falling one (tt, hand run of
+the bench), the y/yb load imbalance of failure 3. Fix: a wider y-side write (0.7 um against 0.5 um)
+makes up for the output gates on y. A width ratio is not a load twin: it cancels at ss (0.1 ps) but
+leaves 2.0 ps at sf, 3.3 ps at tt and ff and 6.0 ps at fs (table), unmet beside R10. Lever for the
+next cut: a gate dummy on yb sized as the NOR's inputs (one device, 19 in all) and equal writes.
+
+| corner | ap_rise_ps | ap_fall_ps | ap_diff_ps | tq_ns | track_frac | cin_delta_af | cin_af | i_static_ua | i_pd_na |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 27 C | -129.9 | -126.6 | -3.35 | 0.134 | 0.94 | -2.2 | 878 | 13.3 | 7.6 |
+| ss 1.08 V 85 C | -208.4 | -208.5 | 0.13 | 0.224 | 0.26 | -2.0 | 768 | 7.2 | 8.9 |
+| ff 1.32 V -40 C | -83.0 | -79.7 | -3.31 | 0.080 | 0.88 | -6.2 | 942 | 22.2 | 6.1 |
+| sf 1.08 V -40 C | -165.7 | -167.7 | 1.98 | 0.142 | 0.97 | -3.8 | 836 | 12.9 | 6.3 |
+| fs 1.08 V 85 C | -170.4 | -164.5 | -5.99 | 0.184 | 0.82 | -2.3 | 851 | 7.9 | 9.7 |
 
 A negative aperture means the pair must cross that long before g's half-supply fall; the offset is
-the same for all nine latches and for both banks, so it cancels. sf misses the 1 ps aim by 0.4 ps
-(the aim is set at ss). The load current is 22.2 uA at ff (-40 C, 1.32 V) and 7.1 uA at ss.
+the same for all nine latches and for both banks, so it cancels. `track_frac` is the swing of y at
+the end of each ring state (edges every 150 ps at ff, 240 ps at tt, 300 ps at 1.08 V); at ss y
+settled about 200 ps after the rail edge in a hand run of the bench, later than the bench's 300 ps
+state less the buffer's delay, but within the ss ring's state of about 390 ps. `cin_af` rose by about 80 aF because the front end now swings faster.
+The ring bench (`held_shift_ppm`, the judge of R11) has not been run on this cell.
 
-## Supply at tt (schematic, bench `latch`, tt)
+## Supply at tt (schematic, bench `latch`, run `h2b_latch_tt`)
 
 | cell | transparent (g high) | power-down |
 |---|---|---|
-| latch | 13.25 uA (15.9 uW; 18 latches 0.286 mW) | 0.12 nA, q at 0.00 V |
-| jlatch | 0.24 nA (no static path) | 2.3 nA |
+| latch | 13.29 uA (18 latches 0.287 mW) | 7.6 nA, q at 0.00 V |
+| jlatch | 0.09 nA (no static path) | 0.07 nA |
 
 In power-down the loads are off, the input that is high holds its front-end node low and the cross
 pair holds the other high, `MCL` pulls yb low, the keeper takes y high, and with g held low by the
-gate driver q sits low; no node floats and nothing conducts.
+gate driver q sits low; no node floats. The 6 to 10 nA a latch (was 0.12 nA) is subthreshold
+leakage; its path was not traced (a likely one is the tail's, its drain taken high through a write
+that is on).
 
-## Open: the input load still moves with g
+## Device count
 
-`cin_delta_af` (charge into dp over a 30 ps edge and 60 ps after it, g high less g low) is -36 aF
-(ff) to -100 aF (fs) on about 800 aF. The input devices' sources are on vss and their drains stay on
-the live front end, but with g high the front-end node also drives y and the keeper through the pass
-device, so it swings more slowly and the Miller charge through the input device's overlap is
-smaller during the edge. The ring bench's period shift with a bank held is the judge (R11, 50 ppm);
-the lever is a buffer between the front end and the pass pair, or a smaller input device.
-
-## Open: 20 devices against an aim of about 14
-
-Front end 6 (two loads, the cross pair, two inputs), pass pair 2, keeper 4, power-down clamp 1,
-gated output with its twin 7. Without the cross pair the latch did not follow the ring (failure 1);
-without the twin the rise/fall gap was 13.6 ps at ss (failure 3). The bank is 18 x 20 + 16 x 12 =
-552 devices against 938 in the first cut.
+Front end 6 (two loads, the cross pair, two inputs), writes and tail 3, keeper 4, power-down clamp 1,
+gated output 4: 18 devices against an aim of 16. The R11 fix itself costs one device (tail) over the
+pass pair; the rest of the gap is the clamp and the NOR's series PMOS. The bank is 18 x 18 + 16 x 13 =
+532 devices against 552 in the first pseudo-NMOS cut and 938 in the static first cut.
