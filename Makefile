@@ -37,8 +37,9 @@ test: all
 
 # the main job: the whole converter at typical, each stamp and its error
 tdc: all
-	signoff sim signoff/birch_tick.toml tdc --corner tt
-	@cat build/signoff/birch_tick.sim.tdc/spec/tdc/tt/post.log
+	signoff sim signoff/birch_tick.toml tdc --corner tt --samples 0; status=$$?; \
+	  cat build/signoff/birch_tick.sim.tdc/spec/tdc/tt_wake_1/post.log \
+	      build/signoff/birch_tick.sim.tdc/spec/tdc/tt_wake_2/post.log; exit $$status
 
 clean:
 	rm -rf build

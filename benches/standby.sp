@@ -30,7 +30,12 @@ xdut en hit refclk ts_valid
 .include $ROOT/spice/prescaler.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/birch_tick.sp
-.model conv_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
+* The logic's outputs follow its clock by what the pre-placement timing
+* estimate gives for openb after rclk falls (0.34 to 0.42 ns fast, 0.82 to
+* 1.02 ns slow); d_cosim would otherwise delay every output by 1 ns.
+.param logic_delay = {vddd > 1.25 ? 0.4n : vddd > 1.15 ? 0.6n : 0.9n}
+.model conv_ctrl d_cosim simulation="ivlng" delay={logic_delay}
++ sim_args=["$ROOT/build/rtl/conv_ctrl.vvp" "+vcd"]
 
 .save i(vdda) v(ts_valid) v(ready)
 + v(xdut.xcore.xring.p0) v(xdut.xcore.xring.p1) v(xdut.xcore.xring.p2) v(xdut.xcore.xring.p3)

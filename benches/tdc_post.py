@@ -126,12 +126,16 @@ def signed_offset(a, b):
 
 
 def bank_offsets(waves, events, bank, level):
-    """(closing time, decoded state - ring state) of every sample a bank holds long enough to read."""
+    """(closing time, decoded state - ring state) of every sample a bank holds long enough to read,
+    leaving out the closings of the last 5 ns of a wake, where sleep closes the banks."""
     gate = f"v(g{bank})"
     closes = edges(waves, gate, -1, level)
     opens = edges(waves, gate, 1, level)
+    awake = [(start, end - WAKE_SETTLE) for start, end in wakes(waves, level)]
     found = []
     for t_close in closes:
+        if not any(start < t_close < end for start, end in awake):
+            continue
         t_read = t_close + READ_DELAY
         later_opens = opens[opens > t_close]
         if (len(later_opens) and later_opens[0] < t_read) or t_read > waves["time"][-1]:

@@ -14,18 +14,18 @@ C {ipin.sym} -40 -225 0 0 {name=p6 lab=pd}
 C {iopin.sym} -40 -210 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -40 -180 0 0 {name=p5 lab=vss}
 T {output g = nor(in, sb)} 200 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -480 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -480 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -450 0 1 {name=l1 lab=p1}
 C {lab_pin.sym} 180 -480 0 0 {name=l2 lab=sb}
 C {lab_pin.sym} 220 -510 0 1 {name=l3 lab=vdda}
 C {lab_pin.sym} 220 -480 0 1 {name=l4 lab=vdda}
-T {2u: opening is untimed} 290 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u: bank B must be open 0.8 ns before its next close at ss} 290 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 1 {name=l5 lab=g}
 C {lab_pin.sym} 180 -340 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 220 -370 0 1 {name=l7 lab=p1}
 C {lab_pin.sym} 220 -340 0 1 {name=l8 lab=vdda}
-T {2u: keeps the load on in low} 290 -350 0 0 0.2 0.2 {}
+T {4u: with M1, g rises in 0.28 ns at ss} 290 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l9 lab=g}
 C {lab_pin.sym} 180 -160 0 0 {name=l10 lab=in}
@@ -102,18 +102,18 @@ C {lab_pin.sym} 1220 430 0 1 {name=l61 lab=sb}
 C {lab_pin.sym} 1180 460 0 0 {name=l62 lab=s}
 C {lab_pin.sym} 1220 490 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 460 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 460 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 460 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 430 0 1 {name=l65 lab=sb}
 C {lab_pin.sym} 1680 460 0 0 {name=l66 lab=ctl}
 C {lab_pin.sym} 1720 490 0 1 {name=l67 lab=n1}
 C {lab_pin.sym} 1720 460 0 1 {name=l68 lab=vss}
 T {set only while in is low} 1790 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 570 0 1 {name=l69 lab=n1}
 C {lab_pin.sym} 1680 600 0 0 {name=l70 lab=inb}
 C {lab_pin.sym} 1720 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1720 600 0 1 {name=l72 lab=vss}
-T {0.5u: sb drives M1} 1790 590 0 0 0.2 0.2 {}
+T {1u: sb falls fast once ctl rises} 1790 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 -340 0 0 {name=C1 model=cparasitic C=0.3f spiceprefix=X}
 C {lab_pin.sym} 2200 -370 0 1 {name=l73 lab=inb}
 C {lab_pin.sym} 2200 -310 0 1 {name=l74 lab=vss}

@@ -161,3 +161,13 @@ N 1600 -265 1780 -265 {lab=q}
 N 1780 -265 1840 -265 {lab=q}
 N 1780 -265 1780 -230 {lab=q}
 N 1780 -170 1780 -150 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MCT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 30 1020 0 {lab=t}
+C {lab_pin.sym} 1020 0 1 0 {name=lct1 sig_type=std_logic lab=t}
+N 980 60 960 60 {lab=pd}
+C {lab_pin.sym} 960 60 0 0 {name=lct2 sig_type=std_logic lab=pd}
+N 1020 90 1020 110 {lab=vss}
+C {lab_pin.sym} 1020 110 3 0 {name=lct3 sig_type=std_logic lab=vss}
+N 1020 60 1050 60 {lab=vss}
+C {lab_pin.sym} 1050 60 2 0 {name=lct4 sig_type=std_logic lab=vss}
+T {0.15u: holds the tail low in power-down, where g is low and t would float (W18)} 1070 40 0 0 0.2 0.2 {}

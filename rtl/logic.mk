@@ -20,7 +20,7 @@ LOGIC_POWER_RATES := 0 5 15
 LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
-.PHONY: logic synth logic-test logic-test-netlist logic-power logic-sta
+.PHONY: logic synth logic-bench logic-test logic-test-netlist logic-power logic-sta
 
 # ---------------------------------------------------------------------
 # d_cosim image (Icarus); +vcd in sim_args dumps conv_ctrl.vcd
@@ -46,10 +46,16 @@ build/logic/conv_ctrl.syn.v: $(LOGIC_RTL) flow/synth.tcl
 # Testbenches: failures and checks, then reset_unknowns
 # ---------------------------------------------------------------------
 
-logic-test: build/logic/tb_conv_ctrl.vvp build/logic/tb_reset.vvp logic-zone-check
+# logic-bench prints the figures that sign-off judges, and fails only when a
+# bench did not run to its end; logic-test also fails on any failed check
+logic-bench: build/logic/tb_conv_ctrl.vvp build/logic/tb_reset.vvp logic-zone-check
 	$(VVP) -n build/logic/tb_conv_ctrl.vvp > build/logic/tb_conv_ctrl.log
 	$(VVP) -n build/logic/tb_reset.vvp > build/logic/tb_reset.log
 	@grep -h -E '^[a-z_]+ = ' build/logic/tb_conv_ctrl.log build/logic/tb_reset.log
+	@grep -q -E '^failures = [0-9]+$$' build/logic/tb_conv_ctrl.log
+	@grep -q -E '^reset_unknowns = [0-9]+$$' build/logic/tb_reset.log
+
+logic-test: logic-bench
 	@grep -q '^failures = 0$$' build/logic/tb_conv_ctrl.log
 	@grep -q '^reset_unknowns = 0$$' build/logic/tb_reset.log
 

@@ -23,3 +23,14 @@ Five stages at L = 0.13 um (NMOS 0.4 um, PMOS 0.6 um) give 313 ps at ff -40 C (3
 the `rst` driver (3 um / 1.5 um against 4 um / 4 um) and `r2` stronger, so the two releases now lie
 within 1 ps at ff and 14 ps at worst (fs). Each chain stage is also cleared directly by `en` or `pd`, so a
 short low pulse on `EN` restarts the full delay.
+
+## Since: the ring ran before its reset was released
+
+With the delayed release the 0.15 um reset devices could not hold the snapshot against the 1 um
+loads: when `pd` fell, the rails of stages 4 to 7 rose together and the ring ran for 250 ps (ff) to
+500 ps (sf) before `rst` was released, so the release delay held nothing. The chain is gone: `pd`
+and `rst` are driven by equal inverters straight from `en`, and `rstb` and `lrst_n` by one small
+stage more, so the ring starts from its snapshot as its loads turn on. The `ring` bench prints the
+rails at release and the states that follow (tt: rails 111100000 / 000011111, Johnson state 4; three
+unordered codes while stages 4 to 7 resolve, then every state in order) and a start-up of 0.67 ns at
+tt, against 0.96 ns with the chain. The buffer shrank from 34 devices to 10.

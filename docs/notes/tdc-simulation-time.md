@@ -1,30 +1,37 @@
 <!-- ===================================================================
      tdc-simulation-time.md : whole-circuit bench too slow for CI
      =================================================================== -->
-# tdc bench: one corner takes hours
+# tdc bench: one corner took hours
 
 ## Failure
 
-The whole-circuit bench (`tdc`: eight stamped hits in two wakes, 620 ns) runs at about 13 s of CPU
-for each nanosecond of circuit time at tt, so one corner would take over two hours, against about
-12 minutes a corner in the plan and 30 minutes for the whole CI run. Measured on a 172 ns cut of the
-same deck (one wake, two hits) run by hand with the signoff deck's models and options, and on the
-`ring` bench (the core alone, 14 ns awake: 2.3 min with `method=trap`, 4.0 min with `method=gear`).
+The first whole-circuit bench (`tdc`: eight stamped hits in two wakes, 620 ns) ran at about 13 s of
+CPU for each nanosecond of circuit time at tt, so one corner would have taken over two hours, against
+about 12 minutes a corner in the plan and 30 minutes for the whole CI run.
 
 ## Cause
 
-- The core has 1532 PSP transistors, and 938 of them are in the 36 bank latches (29 in each fine
-  latch, 26 in each Johnson latch). While a bank is open its latches follow the ring at 2 to 3 GHz, so
-  every one of those devices is evaluated at the ring's time step (about 9 ps).
-- `method=gear` took 1.7 times as long as `method=trap` for the same LSB (26.64 against 26.60 ps on
-  the ring bench), and a looser `reltol` gives up accuracy fast: 1e-3 moved the LSB by 1.2% and the
-  nominal DNL to 0.04 LSB.
-- With L = 20 and a re-arm that blanks three cycles, hits can come no closer than 14 reference
-  periods, so eight stamps in two wakes need 620 ns.
+- The core had 1532 PSP transistors, 938 of them in the 36 bank latches (29 in each fine latch, 26
+  in each Johnson latch), and 18 full taps where only their input stages load the ring.
+- With L = 20 and a re-arm that blanked three cycles, hits could come no closer than 14 reference
+  periods, so eight stamps in two wakes needed 620 ns.
+- ngspice cuts the truncation-error tolerance `trtol` from 7 to 1 as soon as an XSPICE device is in
+  the circuit (it says "Reducing trtol to 1 for xspice 'A' devices"), and the d_cosim logic and its
+  bridges are such devices. That about doubles the time points of the analog core. Measured on the
+  first 70 ns of the present deck at tt (37 ns awake, one run each): 402 s of CPU and 7543 time points
+  as it was, 274 s and 4204 points with the logic and bridges removed, 214 s and 3968 points with
+  the logic in and `xtrtol=7`, 230 s with `reltol=1e-3` instead. The average VDDA current moved by
+  0.14% between the first and third runs.
 
 ## Fix
 
-`method=trap` is used for every bench. The rest is open and listed in the pending list: leaner bank
-latches (a Johnson latch needs no regenerative front end, since its input is a full-swing CMOS
-level), dummy taps cut to their input stage, and a shorter latency L. Until then the `tdc` rows run
-in CI with a 5 minute bound and stay pending, and the function at typical is shown by a hand run.
+- Pseudo-NMOS bank latches (18 devices), Johnson latches of 13, and tap loads of four devices on
+  every buffer but the tapped one: the core is now about 1000 PSP transistors.
+- Calibration in frames with L = 12 and a dead time of five cycles; each `wake` run stamps four hits
+  in 216 ns.
+- `.options xtrtol=7` in the `tdc` and `standby` decks, so the analog core keeps the truncation
+  tolerance that every other bench uses; `reltol` stays at 1e-4.
+- `method=trap`; `gear` took 1.7 times as long for the same LSB on the `ring` bench.
+
+A `tdc` run now takes about 17 CPU minutes at tt (both wake runs, one run each, schematic). The CPU
+time of each run at every corner is in the README.
