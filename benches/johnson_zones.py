@@ -31,37 +31,15 @@ import sys
 
 import numpy as np
 
-STAGES = 9
-STATES = 2 * STAGES
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ring_post import STAGES, STATES, WaveError, crossings, decode, read_waves  # noqa: E402
+
 BITS = 4
-
-
-class WaveError(Exception):
-    pass
 
 
 # ---------------------------------------------------------------------
 # waves
 # ---------------------------------------------------------------------
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise WaveError(f"{path}: no header line starting with 'time'")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise WaveError(f"{path}: unparsed line: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] < 3:
-        raise WaveError(f"{path}: {data.shape} values do not match {len(header)} columns")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
-
-
 def column(waves, name):
     for key in (name, f"v({name})"):
         if key in waves:
@@ -69,33 +47,9 @@ def column(waves, name):
     raise WaveError(f"missing column {name}")
 
 
-def crossings(time, signal, level):
-    """Times of every crossing of level, with the direction (+1 rising, -1 falling)."""
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return times, np.where(above[index + 1], 1, -1)
-
-
 # ---------------------------------------------------------------------
 # fine state
 # ---------------------------------------------------------------------
-def decode(bits):
-    """F (0..17) of the b_p code, bit 0 first, or -1 for no valid state."""
-    ones = int(sum(bits))
-    if ones == 0:
-        return 0
-    if bits[0]:
-        expected = [1] * ones + [0] * (STAGES - ones)
-        state = ones
-    else:
-        expected = [0] * (STAGES - ones) + [1] * ones
-        state = STATES - ones
-    return state if list(bits) == expected else -1
-
-
 def state_track(time, b_p, level, b_n=None):
     """Times at which F enters each state, and that state, for the whole run.
 

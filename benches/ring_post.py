@@ -15,9 +15,6 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import johnson_zones  # noqa: E402
-
 STAGES = 9
 STATES = 2 * STAGES
 
@@ -169,10 +166,10 @@ def zones(waves, settle):
         jl = [waves[f"v(jl{bit})"] for bit in range(4)]
     except KeyError as error:
         raise WaveError(f"missing column {error}") from error
-    try:
-        found = johnson_zones.zone_figures(time, b_p, jp, jl, settle=settle, b_n=b_n)
-    except johnson_zones.WaveError as error:
-        raise WaveError(str(error)) from error
+    # imported here, since johnson_zones takes its wave readers from this module
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import johnson_zones
+    found = johnson_zones.zone_figures(time, b_p, jp, jl, settle=settle, b_n=b_n)
     return {name: found[name] for name in ("jp_zone_lo", "jp_zone_hi", "jl_zone_lo", "jl_zone_hi")}
 
 
