@@ -59,7 +59,11 @@ The figures below come from the runs named beside them. No layout exists yet: ev
 the schematic (xschem cells with estimated wire loads, hand-written SPICE above them, the logic in
 Icarus through d_cosim) unless it says otherwise.
 
-FIGURES
+The whole sign-off run on a clean clone (schematic) gave: timestamp error 1.03 to 1.10 LSB in every
+run that completed, at all five corners; fine LSB 41.3 ps at ss 85 C, 25.5 ps at tt, 16.2 ps at ff
+-40 C; start-up at most 1.07 ns (ss); worst DNL 0.35 LSB over 20 mismatch samples at ss; coarse
+margin at least 1.5 states; active power 8.0 mW at tt (6.23 analog, 1.77 logic by Liberty), over the
+7 mW limit; power-down current 0.54 uA at tt. The per-corner tables follow in a later revision.
 
 ## 5. Power-down and wake
 
