@@ -53,7 +53,7 @@ RECORDS  := docs/records
 SIM      := signoff sim signoff/birch_tick.toml
 CROSSING := signoff sim signoff/extra/crossings.toml
 
-.PHONY: records ring-mismatch ring-shift crossings
+.PHONY: records ring-mismatch ring-shift crossings supply
 
 records: ring-mismatch ring-shift crossings
 
@@ -83,3 +83,15 @@ crossings: all
 	    test -s $(RECORDS)/crossing-$$bench-$$corner.txt || exit 1; \
 	  done; \
 	done
+
+# each block's supply current at tt (benches/supply.sp)
+build/bench/core_split.sp: spice/core.sp benches/split_supplies.py
+	@mkdir -p build/bench
+	python3 benches/split_supplies.py $< $@
+
+supply: all build/bench/core_split.sp
+	@mkdir -p $(RECORDS)
+	$(SIM) supply --corner tt > build/supply-tt.log 2>&1
+	grep -h -E '^i_[a-z_]+ +=' build/signoff/birch_tick.sim.supply/spec/supply/*/run.log \
+	  > $(RECORDS)/supply-tt.txt
+	test -s $(RECORDS)/supply-tt.txt

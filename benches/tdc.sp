@@ -1,8 +1,9 @@
 * tdc bench: whole converter stamping four hits in one wake
 *
 * Two runs at each corner, chosen by wake. wake = 1 is the first wake
-* after power-up. wake = 2 first wakes for 16 ns (a 1 ns HIT pulse in
-* it), sleeps for 15.2 ns, which is no whole number of frames, and wakes
+* after power-up. wake = 2 first wakes for 21 ns (a 1 ns HIT pulse in
+* it, which reaches MISS about three cycles after the logic is released),
+* sleeps for 10.2 ns, which is no whole number of frames, and wakes
 * again at another REFCLK phase with HIT already high, which must give
 * nothing. Each run then misses a 1 ns HIT pulse before READY and one in
 * the dead time after its first stamp, and stamps four hits six
@@ -20,7 +21,7 @@
 .param t_hit3  = {wake == 1 ? 135.375n : 136.025n}
 .param t_hit4  = {wake == 1 ? 161.305n : 160.675n}
 .param t_first = {wake == 1 ? 1n : 3.1n}
-.param t_sleep = {wake == 1 ? 2n : 19.1n}
+.param t_sleep = {wake == 1 ? 2n : 24.1n}
 .param t_early = {wake == 1 ? 1.5n : 8n}
 .param t_high  = {wake == 1 ? 26n : 30n}
 .param t_low   = {wake == 1 ? 27n : 37n}

@@ -92,19 +92,66 @@ C {lab_pin.sym} 750 730 2 0 {name=lM7b lab=vdda}
 C {lab_pin.sym} 750 870 2 0 {name=lM8b lab=vss}
 T {reset pull-ups; one small stage behind rst} 760 690 0 0 0.2 0.2 {}
 T {} 760 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1130 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1060 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1140 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1270 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 720 1160 720 1200 {lab=lrst_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1270 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 1030 720 1000 {lab=vdda}
+N 720 1060 750 1060 {lab=vdda}
+N 720 1090 720 1110 {lab=ns}
+N 720 1140 750 1140 {lab=vdda}
+N 720 1170 720 1200 {lab=lrst_n}
 N 720 1200 720 1240 {lab=lrst_n}
-N 680 1130 680 1200 {lab=a}
-N 680 1200 680 1270 {lab=a}
-N 720 1100 720 1070 {lab=vdda}
+N 860 1200 860 1240 {lab=lrst_n}
 N 720 1300 720 1330 {lab=vss}
-N 720 1130 750 1130 {lab=vdda}
 N 720 1270 750 1270 {lab=vss}
-C {lab_pin.sym} 720 1070 1 0 {name=lM9s lab=vdda}
+N 860 1300 860 1330 {lab=vss}
+N 860 1270 890 1270 {lab=vss}
+N 600 1200 640 1200 {lab=a}
+N 640 1060 640 1270 {lab=a}
+N 640 1060 680 1060 {lab=a}
+N 640 1270 680 1270 {lab=a}
+C {lab_pin.sym} 720 1000 1 0 {name=lM9s lab=vdda}
+C {lab_pin.sym} 750 1060 2 0 {name=lM9b lab=vdda}
+C {lab_pin.sym} 750 1140 2 0 {name=lM15b lab=vdda}
+C {lab_pin.sym} 680 1140 0 0 {name=lM15g lab=d2}
 C {lab_pin.sym} 720 1330 3 0 {name=lM10s lab=vss}
-C {lab_pin.sym} 750 1130 2 0 {name=lM9b lab=vdda}
 C {lab_pin.sym} 750 1270 2 0 {name=lM10b lab=vss}
-T {logic reset, low while asleep} 760 1090 0 0 0.2 0.2 {}
-T {} 760 1280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 1330 3 0 {name=lM16s lab=vss}
+C {lab_pin.sym} 890 1270 2 0 {name=lM16b lab=vss}
+C {lab_pin.sym} 820 1270 0 0 {name=lM16g lab=d2}
+T {logic reset: NOR of a and its delayed copy d2, so lrst_n falls with EN at once and rises only after the receivers have woken (a HIT already high at EN is then no edge to the logic)} 760 960 0 0 0.2 0.2 {}
+T {2u: series pair, rise untimed} 770 1100 0 0 0.16 0.16 {}
+T {0.5u: falls with EN} 760 1290 0 0 0.16 0.16 {}
+T {delay: d1 rises slowly, d2 falls slowly} 660 1380 0 0 0.2 0.2 {}
+N 600 1200 600 1500 {lab=a}
+N 600 1500 680 1500 {lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1430 0 0 {name=M11 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1570 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 1430 680 1570 {lab=a}
+N 720 1400 720 1380 {lab=vdda}
+N 720 1430 750 1430 {lab=vdda}
+N 720 1460 720 1540 {lab=d1}
+N 720 1600 720 1620 {lab=vss}
+N 720 1570 750 1570 {lab=vss}
+N 720 1500 880 1500 {lab=d1}
+C {lab_pin.sym} 720 1380 1 0 {name=lM11s lab=vdda}
+C {lab_pin.sym} 750 1430 2 0 {name=lM11b lab=vdda}
+C {lab_pin.sym} 720 1620 3 0 {name=lM12s lab=vss}
+C {lab_pin.sym} 750 1570 2 0 {name=lM12b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1430 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1570 0 0 {name=M14 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 1430 880 1570 {lab=d1}
+N 920 1400 920 1380 {lab=vdda}
+N 920 1430 950 1430 {lab=vdda}
+N 920 1460 920 1540 {lab=d2}
+N 920 1600 920 1620 {lab=vss}
+N 920 1570 950 1570 {lab=vss}
+N 920 1500 980 1500 {lab=d2}
+C {lab_pin.sym} 920 1380 1 0 {name=lM13s lab=vdda}
+C {lab_pin.sym} 950 1430 2 0 {name=lM13b lab=vdda}
+C {lab_pin.sym} 920 1620 3 0 {name=lM14s lab=vss}
+C {lab_pin.sym} 950 1570 2 0 {name=lM14b lab=vss}
+C {lab_pin.sym} 980 1500 2 0 {name=ld2 lab=d2}
+T {long L: slow rise of d1} 760 1410 0 0 0.16 0.16 {}
+T {long L: slow fall of d2} 960 1590 0 0 0.16 0.16 {}

@@ -208,13 +208,4 @@ N 780 -60 780 -30 {lab=t}
 N 780 0 810 0 {lab=vss}
 N 780 30 780 50 {lab=vss}
 N 740 0 720 0 {lab=g}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MCT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1020 30 1020 0 {lab=t}
-C {lab_pin.sym} 1020 0 1 0 {name=lct1 sig_type=std_logic lab=t}
-N 980 60 960 60 {lab=pd}
-C {lab_pin.sym} 960 60 0 0 {name=lct2 sig_type=std_logic lab=pd}
-N 1020 90 1020 110 {lab=vss}
-C {lab_pin.sym} 1020 110 3 0 {name=lct3 sig_type=std_logic lab=vss}
-N 1020 60 1050 60 {lab=vss}
-C {lab_pin.sym} 1050 60 2 0 {name=lct4 sig_type=std_logic lab=vss}
-T {0.15u: holds the tail low in power-down, where g is low and t would float (W18)} 1070 40 0 0 0.2 0.2 {}
+T {t is never left floating in power-down: ap and an are complementary there, so MWn ties t to yb (low) or MWp ties it to y (high); a clamp of t to vss would fight MCL through MWp} 1070 40 0 0 0.2 0.2 {}
