@@ -4,7 +4,8 @@ Usage: python3 benches/split_supplies.py spice/core.sp build/bench/core_split.sp
 
 Every instance line of the core (continuation lines joined) whose name starts
 with one of the prefixes below has its vdda replaced by that block's supply;
-the supplies are appended to the .subckt line. Wire loads (xw*) stay as they are.
+the supplies are appended to the .subckt line. Wire loads (xw*) match no prefix
+and stay as they are.
 The output is a generated file.
 """
 import re
@@ -31,7 +32,7 @@ def split(text):
     for line in lines:
         name = line.split()[0] if line.strip() else ""
         for prefix, supply in BLOCKS:
-            if name.startswith(prefix) and not name.startswith("xw"):
+            if name.startswith(prefix):
                 if not re.search(r"\bvdda\b", line):
                     raise ValueError(f"instance {name} has no vdda")
                 line = re.sub(r"\bvdda\b", supply, line)

@@ -34,3 +34,8 @@ stage more, so the ring starts from its snapshot as its loads turn on. The `ring
 rails at release and the states that follow (tt: rails 111100000 / 000011111, Johnson state 4; three
 unordered codes while stages 4 to 7 resolve, then every state in order) and a start-up of 0.67 ns at
 tt, against 0.96 ns with the chain. The buffer shrank from 34 devices to 10.
+
+## Since: the logic is released after the receivers
+
+`lrst_n` is no longer one stage behind `en`: it rises 0.48 ns (ff, -40 C) to 1.19 ns (ss, 85 C)
+after EN, once the receivers have woken, and still falls with EN at once (`hit-at-wake-miss.md`).
