@@ -27,26 +27,28 @@ commercial 130 nm process* (Sections 2.1 to 2.3).
 Each figure below names the run that made it and whether it comes from the schematic, an extracted
 layout or the model. No layout and no model exist yet, so every figure is a schematic one (xschem
 leaf cells with estimated wire loads, hand-written SPICE above them, logic in Icarus through d_cosim).
+Unless a row says otherwise, the run is the whole `.ci/run` on a clean clone of commit e08e5ec
+(2026-12-22), which ended SIGNOFF OPEN with every failed item on the pending list.
 
-The table gives each row of the specification with its best figure so far.
+The table gives each row of the specification with its figure from that run.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| timestamp error, typical (`ts_error_typ`) | within ±1.5 LSB | 1.02 LSB (raw 0.47 LSB, 2 stamps) | tt | `tdc` deck cut at 172 ns (one wake), by hand | schematic, logic in d_cosim |
-| timestamp error, every corner (`ts_error`) | within ±1.5 LSB | not run: over the CI bound | all | `tdc` | schematic |
-| fine LSB (`lsb`) | ≤ 50 ps | 42.9 ps worst (ss, 85 C); 16.9 ps best (ff, -40 C) | all, -40 and 85 C | `ring` | schematic |
-| fine LSB, stretch (`lsb_stretch`) | ≤ 30 ps | 26.6 ps | tt | `ring` | schematic |
-| start-up (`startup`) | ≤ 3 ns | 1.80 ns worst (ss, -40 C) | all, -40 and 85 C | `ring`, after 10 us asleep | schematic |
-| DNL (`dnl`) | ≤ 0.8 LSB | 0.31 LSB (tt), 0.36 LSB (ss), worst of 20 mismatch runs each | tt, ss | `ring`, fixed-seed mismatch | schematic |
-| active power (`active_power`) | ≤ 7 mW | 6.84 mW (5.78 analog + 1.06 logic) | tt | `tdc` deck cut at 172 ns, by hand | schematic + Liberty |
-| power-down current (`pd_current`) | ≤ 2 uA | 0.318 uA (0.026 VDDA + 0.293 logic leakage) | tt | `standby` | schematic + Liberty |
+| timestamp error, typical (`ts_error_typ`) | within 1.5 LSB | 1.11 LSB worst (1.05 wake 1, 1.11 wake 2) | tt | `tdc` | schematic, logic in d_cosim |
+| timestamp error, every corner (`ts_error`) | within 1.5 LSB | 1.11 LSB worst in 9 of 10 runs; fs wake 2 gave no value (a bank sample failed the ring check) | all | `tdc` | schematic, logic in d_cosim |
+| fine LSB (`lsb`) | at most 50 ps | 41.3 ps worst (ss, 85 C); 16.2 ps best | all, -40 and 85 C | `ring` | schematic |
+| fine LSB, stretch (`lsb_stretch`) | at most 30 ps | 25.5 ps | tt | `ring` | schematic |
+| start-up (`startup`) | at most 3 ns | 1.07 ns worst (ss, 85 C) | all, -40 and 85 C | `ring`, after 10 us asleep | schematic |
+| DNL (`dnl`) | at most 0.8 LSB | 0.30 LSB worst of 20 mismatch runs each | tt, ss | `ring`, fixed-seed mismatch | schematic |
+| coarse margin (own rows) | at least 1.5 states | 1.65 (fs, -40 C); 1.56 over the tt and ss mismatch samples | all | `ring` | schematic |
+| active power (`active_power`) | at most 7 mW | 8.09 mW (6.28 analog + 1.80 logic): missed | tt | `tdc` | schematic + Liberty |
+| power-down current (`pd_current`) | at most 2 uA | 0.548 uA (0.033 VDDA + 0.515 logic leakage) | tt | `standby` | schematic + Liberty |
 | model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | model not built | | | |
-| logic bench (`logic_bench`, `logic_reset`) | 0 | 0 failures of 9236 checks; 0 unknowns | | `logic` (Icarus) | RTL |
-| logic flow (`flow_*`) | slack ≥ 0, 0 violations | flow not built | | | |
+| logic bench (`logic_bench`, `logic_reset`) | 0 | 0 failed checks; 0 unknowns | | `logic` (Icarus) | RTL |
+| logic flow (`flow_*`) | slack at least 0, 0 violations | flow not built | | | |
 
-The `tdc` run at tt stamped both hits of its first wake and counted both misses, but its second
-stamp carried a calibration two ring cycles long: the prescaler's lag lies outside the windows that
-the logic assumes (`docs/notes/johnson-lag.md`).
+Each block's supply current at tt (`make supply`, schematic, no hit) is in `docs/records/supply-tt.txt`:
+ring 4.56 mW, bank latches 0.88 mW, prescaler 0.48 mW, tap loads 0.25 mW, the rest 0.22 mW.
 
 Rows not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
@@ -85,13 +87,8 @@ The table lists where each part lives.
 
 ## 4. Run times
 
-The whole-circuit deck runs at about 13 s of CPU for each nanosecond of circuit time at tt
-(1532 PSP transistors): the 172 ns cut of `tdc` took 40 minutes on this 8-core machine while other
-runs shared it, so a whole `tdc` corner (620 ns) takes over two hours and is bounded to 5 minutes
-in CI, where it stays pending (`docs/notes/tdc-simulation-time.md`). One `ring` run takes 3 to 5
-minutes. The wall time of the whole `.ci/run` is given below.
-
-The whole `.ci/run` on a clean clone took 46 minutes on this 8-core machine (2026-12-22, shared
-with one other simulation), 45 of them in `signoff run`; it ended SIGNOFF OPEN, with every failed
-item on the pending list. That is over the 30-minute aim, mostly the 57 `ring` runs (corners,
-temperatures and 40 mismatch runs) at 3 to 5 minutes each.
+The whole `.ci/run` on a clean clone of commit e08e5ec took 2894 s (48 minutes) of wall time on
+this 8-core machine, with an empty HOME (2026-12-22). Its CPU time was not recorded; the previous
+whole run took about 265 CPU minutes. Both are over the 30-minute and 200-CPU-minute aims
+(`signoff/pending`, r13). One `tdc` run takes 15 to 22 CPU minutes (`docs/notes/tdc-simulation-time.md`);
+one `ring` run about 1.6 CPU minutes.
