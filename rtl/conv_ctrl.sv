@@ -306,9 +306,13 @@ module conv_ctrl #(
   // OR a hold that follows the phase while rclk is low. Its low bit
   // toggles every cycle, and openb is that bit against its copy on the
   // rising edge: high from just after the capture on the falling edge to
-  // the next rising edge. Until rst_n, openb follows lrst_n, so that bank
-  // B holds the first frame's sample on the edge that releases the logic.
+  // the next rising edge. Until rst_n, bank B opens on the first falling
+  // edge after lrst_n (open_first), so that it holds the first frame's
+  // sample on the edge that releases the logic; opened at lrst_n itself,
+  // at any phase, the gate could close a runt pulse on the next REFCLK edge.
   logic       rclk_n;
+  logic       open_first;
+  logic       first_clk;
   logic [2:0] phase;
   logic [2:0] phase_flip;
   logic       parity_rise;
@@ -328,7 +332,13 @@ module conv_ctrl #(
     if (!rst_n) parity_rise <= 1'b0;
     else        parity_rise <= phase[0];
 
-  conv_ctrl_open open_b (.lrst_n(lrst_n), .rst_n(rst_n), .fall(phase[0]), .rise(parity_rise),
+  // open_first's clock parks high once it is set
+  conv_ctrl_gate gate_first (.clk(rclk_n), .hold(open_first), .gated(first_clk));
+  always_ff @(posedge first_clk or negedge lrst_n)
+    if (!lrst_n) open_first <= 1'b0;
+    else         open_first <= 1'b1;
+
+  conv_ctrl_open open_b (.first(open_first), .rst_n(rst_n), .fall(phase[0]), .rise(parity_rise),
                          .open(openb));
 
   // -------------------------------------------------------------------
@@ -1216,14 +1226,15 @@ module conv_ctrl_latch_gate (
 endmodule
 
 // Bank B's open request: the falling-edge parity against its rising-edge
-// copy, lrst_n until the logic is released
+// copy; before the logic is released, high from the first falling edge
+// after lrst_n (first, cleared by lrst_n at once)
 (* keep_hierarchy *)
 module conv_ctrl_open (
-  input  logic lrst_n,
+  input  logic first,
   input  logic rst_n,
   input  logic fall,
   input  logic rise,
   output logic open
 );
-  assign open = lrst_n & (~rst_n | (fall ^ rise));
+  assign open = first & (~rst_n | (fall ^ rise));
 endmodule
