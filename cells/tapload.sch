@@ -29,8 +29,8 @@ N 220 -250 220 -185 {}
 N 220 -185 220 -120 {}
 N 220 -120 280 -120 {}
 N 100 -185 220 -185 {}
-C {sg13g2_pr/cap_cpara.sym} 440 -155 0 0 {name=CP model=cparasitic C=3.5f spiceprefix=X}
-T {clkbuf input and tap wire} 460 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 440 -155 0 0 {name=CP model=cparasitic C=0.5f spiceprefix=X}
+T {wire stub only: the rail sees the input stage, so a clk-sized load here only costs power} 460 -165 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 -125 0 0 {name=l5 sig_type=std_logic lab=vss}
 N 340 -185 440 -185 {}
 C {lab_pin.sym} 340 -185 0 0 {name=l6 sig_type=std_logic lab=xp}
@@ -48,7 +48,7 @@ N 720 -250 720 -185 {}
 N 720 -185 720 -120 {}
 N 720 -120 780 -120 {}
 N 600 -185 720 -185 {}
-C {sg13g2_pr/cap_cpara.sym} 940 -155 0 0 {name=CN model=cparasitic C=3.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 940 -155 0 0 {name=CN model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 940 -125 0 0 {name=l11 sig_type=std_logic lab=vss}
 N 840 -185 940 -185 {}
 C {lab_pin.sym} 840 -185 0 0 {name=l12 sig_type=std_logic lab=xn}
