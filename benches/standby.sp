@@ -48,6 +48,10 @@ xdut en hit refclk ts_valid
 + v(xdut.xcore.b_p5) v(xdut.xcore.b_p6) v(xdut.xcore.b_p7) v(xdut.xcore.b_p8)
 + v(xdut.xcore.b_n0) v(xdut.xcore.b_n1) v(xdut.xcore.b_n2) v(xdut.xcore.b_n3) v(xdut.xcore.b_n4)
 + v(xdut.xcore.b_n5) v(xdut.xcore.b_n6) v(xdut.xcore.b_n7) v(xdut.xcore.b_n8)
++ v(xdut.qa0) v(xdut.qa1) v(xdut.qa2) v(xdut.qa3) v(xdut.qa4) v(xdut.qa5) v(xdut.qa6) v(xdut.qa7)
++ v(xdut.qa8)
++ v(xdut.qb0) v(xdut.qb1) v(xdut.qb2) v(xdut.qb3) v(xdut.qb4) v(xdut.qb5) v(xdut.qb6) v(xdut.qb7)
++ v(xdut.qb8)
 
 * XSPICE devices cut trtol to 1 unless told, which doubles the time
 * points; xtrtol keeps the truncation tolerance of the analog benches
@@ -67,5 +71,18 @@ foreach rail p n
     echo "ring node $rail$stage: cell $&cell V, buffer $&buffer V"
   end
 end
+
+* bank latch outputs, clamped low asleep
+let unclamped_q = 0
+foreach bank a b
+  foreach bit 0 1 2 3 4 5 6 7 8
+    let level = v(xdut.q$bank$bit)[t_end]
+    if level gt 0.1
+      let unclamped_q = unclamped_q + 1
+    end
+    echo "latch output q$bank$bit: $&level V"
+  end
+end
+print unclamped_q
 .endc
 .end
