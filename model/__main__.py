@@ -33,17 +33,24 @@ def model_bench():
     each, distinct = stage_table(setting)
     typical = max(distinct, key=each.count)
 
+    # the ring runs beside the cell decks, which take one ngspice at a time
     ring_run = setting.start("ring", ring.deck(setting))
+    try:
+        return model_figures(setting, each, distinct, typical, ring_run)
+    finally:
+        if not ring_run.done():
+            ring_run.process.kill()
+            ring_run.process.wait()
 
+
+def model_figures(setting, each, distinct, typical, ring_run):
     # first pass on the commonest stage sets the drivers' timing and the leads
-    first = characterise.characterise(setting, [typical], GUESS_T_D, GUESS_DELTA, 1.5 * GUESS_T_D,
-                                      characterise.FIRST_POINTS, "first")[typical]
-    t_dmax, eta, delta, lead, _ = first.fit(extrapolate=True)
-    if not np.all(lead > 0):
-        raise ModelError(f"the first pass puts the ring's lead at {lead * 1e12} ps; the feed-forward does not lead")
-    t_d = float(np.mean(t_dmax - eta * lead))
-    found = characterise.characterise(setting, distinct, t_d, float(np.mean(delta)), float(np.mean(lead)),
-                                      characterise.POINTS, "stage")
+    guess = 1.5 * GUESS_T_D
+    first = characterise.characterise(setting, [typical], GUESS_T_D, GUESS_DELTA, guess,
+                                      guess * np.array(characterise.FIRST_POINTS), "first")[typical]
+    t_d, delta, lead = first.estimate()
+    found = characterise.characterise(setting, distinct, t_d, delta, lead,
+                                      lead + t_d * np.array(characterise.POINTS), "stage")
     fits = {where: found[where].fit() for where in distinct}
     stages = recurrence.Stages(*(np.array([fits[where][row] for where in each]) for row in range(3)))
     state = recurrence.solve(stages)

@@ -27,7 +27,9 @@ from . import FEED_BACK, STAGES, ModelError
 from . import spice
 
 RING = "ring"
-POINTS = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0)  # leads, in units of lead*
+# leads of the characterisation: lead* plus these many t_d; in the first pass, which
+# only times the second, these many times the guessed lead*
+POINTS = (-0.6, -0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6)
 FIRST_POINTS = (0.0, 0.5, 1.0, 1.5, 2.0)
 
 
@@ -126,13 +128,14 @@ def buf(name, source, out):
     return f"x{name} {source}p {source}n {out}p {out}n 0 0 vdda 0 vdda vdda 0 dbuf\n"
 
 
-def fixture(where, t_d, delta, lead, points):
-    """Deck body and the primary edge times; lead* and the drivers' leads from t_d, Delta."""
+def fixture(where, t_d, delta, lead, targets):
+    """Deck body and the primary edge times, for the leads aimed at; the drivers' own
+    feed-forward leads and the loads' timing follow t_d, Delta and lead*."""
     gap = max(0.4e-9, 12 * t_d)
     ramp = 1.2 * t_d
-    count = 2 * len(points)
+    count = 2 * len(targets)
     primary = [1e-9 + gap * k for k in range(count)]
-    feed = [time - point * lead - delta for time, point in zip(primary, np.repeat(points, 2))]
+    feed = [time - target - delta for time, target in zip(primary, np.repeat(targets, 2))]
 
     def shifted(times, by):
         return [time + by for time in times]
@@ -177,9 +180,31 @@ class Characterisation:
     slope: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))   # V/s at the output crossing
     crossing: list = field(default_factory=list)                          # output crossing times
 
-    def fit(self, extrapolate=False):
-        """(t_dmax, eta, Delta, lead*, t_d at zero lead), each per direction. Only a first
-        pass, which sets the timing of the next, may take lead* outside the leads it saw."""
+    def estimate(self, eta=0.3):
+        """(t_d, Delta, lead) of a ring of such stages, roughly, from a first pass whose
+        leads may lie anywhere. A line through the points of positive lead and delay gives
+        t_dmax and eta; with fewer than three such points, t_d at the lead nearest zero stands
+        for t_dmax and eta is taken as given. It only times the fixture of the next pass."""
+        if self.t_d.ndim != 2 or self.t_d.shape[0] < 1 or not np.all(np.isfinite(self.delta)):
+            raise ModelError("the first pass measured nothing")
+        lead, t_d = self.lead.ravel(), self.t_d.ravel()
+        usable = (lead >= 0) & (t_d > 0) & np.isfinite(t_d)
+        if np.count_nonzero(usable) >= 3 and np.ptp(lead[usable]) > 0:
+            slope, t_dmax = np.polyfit(lead[usable], t_d[usable], 1)
+            eta = min(max(-slope, 0.0), 0.9)
+        else:
+            nearest = np.argmin(np.abs(self.lead), axis=0)
+            t_dmax = float(np.mean(self.t_d[nearest, [0, 1]]))
+        delta = float(np.median(self.delta))
+        t_d = (t_dmax + eta * delta) / (1 + 3 * eta)
+        lead = 3 * t_d - delta
+        if not (t_dmax > 0 and delta > 0 and lead > 0):
+            raise ModelError(f"the first pass gives t_dmax {t_dmax * 1e12:.1f} ps and Delta "
+                             f"{delta * 1e12:.1f} ps, so the feed-forward would not lead")
+        return t_d, delta, lead
+
+    def fit(self):
+        """(t_dmax, eta, Delta, lead*, t_d at zero lead), each per direction."""
         check(self)
         result = []
         for direction in (0, 1):
@@ -187,7 +212,7 @@ class Characterisation:
             lead, t_d, delta = (1e12 * getattr(self, name)[:, direction] for name in ("lead", "t_d", "delta"))
             curve = np.polyfit(lead, t_d, 2)
             line = np.polyfit(lead, delta, 1)
-            operating = ring_lead(curve, line, lead, extrapolate)
+            operating = ring_lead(curve, line, lead)
             eta = -np.polyval(np.polyder(curve), operating)
             t_dmax = np.polyval(curve, operating) + eta * operating
             if not 0 <= eta < 1:
@@ -197,12 +222,10 @@ class Characterisation:
         return np.array(result).T
 
 
-def ring_lead(curve, line, lead, extrapolate=False):
+def ring_lead(curve, line, lead):
     """The lead at which a ring of such stages runs: lead = 3 t_d(lead) - Delta(lead)."""
     balance = 3 * np.asarray(curve) - np.concatenate([[0.0], line]) - np.array([0.0, 1.0, 0.0])
     roots = [root.real for root in np.roots(balance) if abs(root.imag) < 1e-9]
-    if extrapolate and roots:
-        return min(roots, key=lambda root: abs(root - np.mean(lead)))
     inside = [root for root in roots if lead.min() <= root <= lead.max()]
     if len(inside) != 1:
         raise ModelError(f"no single ring lead within the characterised leads "
@@ -261,15 +284,16 @@ def measure(waves, primary):
     return result
 
 
-def characterise(setting, where_list, t_d, delta, lead, points, tag):
-    """Runs one fixture for each distinct surroundings; returns {surroundings: Characterisation}."""
+def characterise(setting, where_list, t_d, delta, lead, targets, tag, at_once=1):
+    """Runs one fixture for each distinct surroundings at the leads aimed at; returns
+    {surroundings: Characterisation}."""
     decks, primaries = [], {}
     for index, where in enumerate(where_list):
         name = f"{tag}{index}"
-        body, primary = fixture(where, t_d, delta, lead, np.array(points))
+        body, primary = fixture(where, t_d, delta, lead, np.asarray(targets))
         decks.append((name, body.replace("{name}", name)))
         primaries[name] = (where, primary)
-    setting.run_all(decks)
+    setting.run_all(decks, at_once)
     found = {}
     for name, (where, primary) in primaries.items():
         found[where] = measure(spice.read_waves(setting.folder / f"{name}.txt"), primary)

@@ -36,7 +36,6 @@ class Setting:
             if not path.is_file():
                 raise ModelError(f"{path} is missing")
         self.cells = cell_names(self.netlist.read_text())
-        self.cpu = 0.0
 
     def deck(self, name, body):
         """Writes a deck that takes the corner's models and the listed cells."""

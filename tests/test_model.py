@@ -309,9 +309,25 @@ def test_bench_without_signoff_setting_fails(monkeypatch):
     assert main([]) == 1
 
 
-def test_first_pass_may_extrapolate_the_ring_lead():
-    found = synthetic(first=60e-12)
+def test_first_pass_estimate_from_leads_anywhere():
+    found = synthetic(first=-20e-12)
+    found.t_d[:, 1] = found.t_d[:, 0]
+    t_d, delta, lead = found.estimate(eta=0.1)
+    assert t_d == pytest.approx((T_DMAX + ETA * DELTA) / (1 + 3 * ETA), rel=1e-6)
+    assert delta == pytest.approx(DELTA)
+    assert lead == pytest.approx(3 * t_d - DELTA, rel=1e-9)
+
+
+def test_first_pass_estimate_with_few_positive_leads_takes_eta():
+    found = synthetic(first=-38e-12, points=5)  # leads -38, -28, -18, -8, 2 ps
+    found.t_d[:, 1] = found.t_d[:, 0]
+    t_d, _, _ = found.estimate(eta=0.2)
+    t_dmax = T_DMAX - ETA * 2e-12
+    assert t_d == pytest.approx((t_dmax + 0.2 * DELTA) / 1.6, rel=1e-6)
+
+
+def test_first_pass_with_a_lagging_feed_forward_fails():
+    found = synthetic()
+    found.delta[:] = 300e-12
     with pytest.raises(ModelError):
-        found.fit()
-    _, _, _, lead, _ = found.fit(extrapolate=True)
-    assert lead[0] == pytest.approx((3 * T_DMAX - DELTA) / (1 + 3 * ETA), rel=1e-6)
+        found.estimate()
