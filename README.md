@@ -25,8 +25,9 @@ commercial 130 nm process* (Sections 2.1 to 2.3).
 ## 1. Results
 
 Each figure below names the run that made it and whether it comes from the schematic, an extracted
-layout or the model. No layout and no model exist yet, so every figure is a schematic one (xschem
-leaf cells with estimated wire loads, hand-written SPICE above them, logic in Icarus through d_cosim).
+layout or the model. No layout exists yet, so every figure is a schematic one (xschem leaf cells
+with estimated wire loads, hand-written SPICE above them, logic in Icarus through d_cosim), or the
+model's from schematic cells (the `model` rows, from `signoff sim` runs of the `model` bench).
 Unless a row says otherwise, the run is the whole `.ci/run` on a clean clone of commit e08e5ec
 (2026-12-22), which ended SIGNOFF OPEN with every failed item on the pending list.
 
@@ -43,7 +44,7 @@ The table gives each row of the specification with its figure from that run.
 | coarse margin (own rows) | at least 1.5 states | 1.65 (fs, -40 C); 1.56 over the tt and ss mismatch samples | all | `ring` | schematic |
 | active power (`active_power`) | at most 7 mW | 8.09 mW (6.28 analog + 1.80 logic): missed | tt | `tdc` | schematic + Liberty |
 | power-down current (`pd_current`) | at most 2 uA | 0.548 uA (0.033 VDDA + 0.515 logic leakage) | tt | `standby` | schematic + Liberty |
-| model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | model not built | | | |
+| model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | 4.13 % worst (sf), 3.42 % at tt; 0.500 LSB worst; jitter estimated from .noise | all | `model` | model from schematic cells |
 | logic bench (`logic_bench`, `logic_reset`) | 0 | 0 failed checks; 0 unknowns | | `logic` (Icarus) | RTL |
 | logic flow (`flow_*`) | slack at least 0, 0 violations | flow not built | | | |
 
@@ -81,7 +82,8 @@ The table lists where each part lives.
 | `rtl/` | `conv_ctrl.sv`, the conversion logic, and the wrapper that d_cosim loads |
 | `benches/` | ngspice decks (`ring`, `tdc`, `standby`) and their measurement scripts |
 | `flow/` | synthesis on sg13g2_stdcell and the logic's Liberty power |
-| `tests/` | pytest for the measurement scripts, the logic's self-checking bench and reset test |
+| `model/` | the ring's edge-time model: cell characterisation, recurrence, jitter estimate, precision and timestamp error |
+| `tests/` | pytest for the measurement scripts and the model, the logic's self-checking bench and reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/`, `docs/` | the design review table, the datasheet and design-failure notes |
 
@@ -91,4 +93,4 @@ The whole `.ci/run` on a clean clone of commit e08e5ec took 2894 s (48 minutes) 
 this 8-core machine, with an empty HOME (2026-12-22). Its CPU time was not recorded; the previous
 whole run took about 265 CPU minutes. Both are over the 30-minute and 200-CPU-minute aims
 (`signoff/pending`, r13). One `tdc` run takes 15 to 22 CPU minutes (`docs/notes/tdc-simulation-time.md`);
-one `ring` run about 1.6 CPU minutes.
+one `ring` run about 1.6 CPU minutes; one `model` run 79 to 107 CPU seconds.

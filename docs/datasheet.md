@@ -70,3 +70,65 @@ margin at least 1.5 states; active power 8.0 mW at tt (6.23 analog, 1.77 logic b
 While asleep the IP draws only leakage: the receivers are gated at their first stage, so a toggling
 `REFCLK` or `HIT` reaches neither the core nor the logic. The ring starts within the start-up figure
 above of `EN` rising, in its fundamental mode, after any time asleep.
+
+## 6. Ring model
+
+The model (`model/`, run as the `model` bench) predicts the ring's LSB, state widths, DNL,
+single-shot precision and timestamp error from cell delays simulated at the same corner. Each
+`dcell` and `dbuf` is characterised in a fixture that loads it as it sits in the ring: its
+primary input comes from a `dcell`, its feed-forward input from a `dbuf` behind another `dcell`,
+and every buffer drives two open latches, its tap load (two taps and their clock buffers on stage
+0) and a feed-forward input. The feed-forward lead is stepped over nine points in both edge
+directions, and the tangent of t_d against the lead at the ring's own lead gives t_dmax and eta.
+The edge times then follow the reference paper's recurrence (*A massively scalable
+Time-to-Digital Converter with a PLL-free calibration system in a commercial 130 nm process*,
+Section 2.1, Eq. 2.6) for nine stages and a feed-forward four stages back,
+
+    t_i = t_(i-1) + t_dmax,i - eta_i (t_(i-1) - t_(i-4) - Delta_(i-4)),
+
+solved for its periodic steady state with the crossed pair inverting the wave once every half
+period. The banks see the buffer outputs, so state i+1 begins at t_i + Delta_i, and
+LSB = T/18. In the same run the bench simulates the ring with its latches, taps and enable buffer
+and reads its LSB and state widths with the ring bench's own measurement.
+
+Jitter is an estimate. Each cell is held at the input levels it has when its output crosses, its
+integrated output noise from `.noise` is divided by its output slope, and the feed-forward keeps
+1/(1 + 3 eta) of each stage's timing error in the ring's phase. The single-shot precision is the
+rms spread of a 100 ns interval counted in ring states, from a random ring phase, with that
+jitter, taken as the worst over interval lengths stepped across one LSB. The timestamp error is
+the worst difference of two samples' quantisation errors over every hit phase and reference phase,
+from the state widths. The same reading is available for ring-bench wave files
+(`python3 -m model timestamp WAVES`), for the mismatch samples.
+
+The table gives the figures of the `model` bench (`signoff sim signoff/birch_tick.toml model --corner C`,
+schematic cells, 2026-12-22) at the five corners: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ff (1.32 V,
+-40 C), sf (1.08 V, -40 C) and fs (1.08 V, 85 C). The specification's rows are `model_lsb` (at most
+10%) and `ssp` (at most 0.7 LSB).
+
+| figure | tt | ss | ff | sf | fs |
+|---|---:|---:|---:|---:|---:|
+| model LSB, ps | 26.22 | 41.24 | 15.87 | 30.50 | 34.03 |
+| ring LSB in the same run, ps | 25.35 | 41.04 | 16.06 | 29.29 | 33.22 |
+| LSB difference (`model_lsb`), % | 3.42 | 0.49 | 1.20 | 4.13 | 2.45 |
+| t_dmax (tangent at the ring's lead), ps | 33.24 | 52.79 | 19.99 | 36.83 | 45.45 |
+| t_d at zero lead, ps | 33.56 | 52.98 | 20.03 | 36.70 | 46.01 |
+| eta | 0.355 | 0.369 | 0.423 | 0.304 | 0.395 |
+| Delta, ps | 58.9 | 92.4 | 37.8 | 70.7 | 73.2 |
+| feed-forward lead at the ring, ps | 19.8 | 31.3 | 9.7 | 20.8 | 28.9 |
+| model DNL, worst, LSB | 0.008 | 0.006 | 0.012 | 0.006 | 0.008 |
+| ring DNL, worst, LSB | 0.013 | 0.010 | 0.016 | 0.012 | 0.011 |
+| stage jitter (estimate), fs | 41.7 | 87.9 | 26.5 | 60.2 | 65.8 |
+| ring jitter over 100 ns (estimate), ps | 1.25 | 2.05 | 0.93 | 1.80 | 1.63 |
+| single-shot precision (`ssp`), LSB | 0.500 | 0.499 | 0.497 | 0.497 | 0.498 |
+| timestamp error, worst, model widths, LSB | 1.009 | 1.007 | 1.013 | 1.006 | 1.010 |
+| timestamp error, worst, ring widths, LSB | 1.020 | 1.017 | 1.026 | 1.022 | 1.019 |
+| CPU time of the bench, s | 88 | 107 | 79 | 98 | 101 |
+
+The feed-forward leads by 0.6 to 0.75 t_d, not the 1.5 t_d of the design budget, because the
+loaded buffer's Delta is 2.2 to 2.4 t_d. The ring still runs 1.28 times faster at tt than with no
+lead. The precision is set by quantisation (at most 0.5 LSB for an interval that ends mid-state),
+and the estimated jitter adds little. No extracted netlist exists yet. When `dcell`, `dbuf` and
+the latch and tap cells get `layout` keys, the bench characterises their extracted netlists with
+the same code. When the ring core is listed as the cell `ring` in the bench's `cell` list, the
+bench simulates it in place of `spice/ring.sp` and adds its wiring, beyond the cells' own port
+capacitance, to each fixture net.
