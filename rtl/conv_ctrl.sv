@@ -302,23 +302,21 @@ module conv_ctrl #(
   // -------------------------------------------------------------------
 
   // The phase counts samples from the first frame edge on the falling
-  // edge, each bit clocked only on the edges that flip it, through rclk_n
-  // OR a hold that follows the phase while rclk is low. Its low bit
+  // edge, each bit clocked only on the edges that flip it, through NOT
+  // rclk OR a hold that follows the phase while rclk is low. Its low bit
   // toggles every cycle, and openb is that bit against its copy on the
   // rising edge: high from just after the capture on the falling edge to
   // the next rising edge. Until rst_n, openb follows lrst_n, so that bank
   // B holds the first frame's sample on the edge that releases the logic.
-  logic       rclk_n;
   logic [2:0] phase;
   logic [2:0] phase_flip;
   logic       parity_rise;
 
-  assign rclk_n     = ~rclk;
   assign phase_flip = {phase[1] & phase[0], phase[0], 1'b1};
 
   for (genvar i = 0; i < 3; i++) begin : g_phase
     logic bit_clk;
-    conv_ctrl_gate gate_bit (.clk(rclk_n), .hold(!phase_flip[i]), .gated(bit_clk));
+    conv_ctrl_fall_hold_gate gate_bit (.clk(rclk), .hold(!phase_flip[i]), .gated(bit_clk));
     always_ff @(posedge bit_clk or negedge rst_n)
       if (!rst_n) phase[i] <= 1'b0;
       else        phase[i] <= ~phase[i];
@@ -337,14 +335,12 @@ module conv_ctrl #(
 
   // Every enable comes from registers on rclk's rising edge, so it settles
   // while rclk is high. Rising-edge groups take rclk OR hold, parked high;
-  // falling-edge groups take rclk_n AND enable, parked low, the stamp's
-  // and the frame's stages behind one gate each, which idles them. The
-  // library's flop has no enable, so a register that holds gets a clock
-  // of its own rather than a feedback multiplexer.
-  logic stamp_busy;
-  logic frame_busy;
-  logic stamp_clk_n;
-  logic frame_clk_n;
+  // falling-edge groups take NOT rclk AND enable, parked low. Each gate
+  // takes rclk itself, one cell from the root, so that the stock clock
+  // tree builder buffers the net behind it (behind a second gate or an
+  // inverter it leaves the net to the gate alone). The library's flop has
+  // no enable, so a register that holds gets a clock of its own rather
+  // than a feedback multiplexer.
 
   logic sync_en;
   logic seen_en;
@@ -571,10 +567,6 @@ module conv_ctrl #(
     if (!rst_n) frame_at <= '0;
     else        frame_at <= {frame_at[2], frame_at[1] & READY, frame_edge};
 
-  assign frame_busy = |frame_at;
-
-  conv_ctrl_and_gate gate_frames (.clk(rclk_n), .pass(frame_busy), .gated(frame_clk_n));
-
   // -------------------------------------------------------------------
   // Bank B samples
   // -------------------------------------------------------------------
@@ -588,14 +580,14 @@ module conv_ctrl #(
   logic file_clk1;
   logic cases_clk;
 
-  conv_ctrl_and_gate gate_take   (.clk(rclk_n),       .pass(take),                        .gated(take_clk));
-  conv_ctrl_and_gate gate_decode (.clk(stamp_clk_n),  .pass(stamp_at[1]),                 .gated(decode_clk));
-  conv_ctrl_and_gate gate_frame0 (.clk(frame_clk_n),  .pass(frame_at[1] && !frame_odd),   .gated(frame_clk0));
-  conv_ctrl_and_gate gate_frame1 (.clk(frame_clk_n),  .pass(frame_at[1] && frame_odd),    .gated(frame_clk1));
-  conv_ctrl_and_gate gate_span   (.clk(stamp_clk_n),  .pass(stamp_at[2]),                 .gated(span_clk));
-  conv_ctrl_and_gate gate_file0  (.clk(frame_clk_n),  .pass(frame_at[3] && !frame_odd),   .gated(file_clk0));
-  conv_ctrl_and_gate gate_file1  (.clk(frame_clk_n),  .pass(frame_at[3] && frame_odd),    .gated(file_clk1));
-  conv_ctrl_and_gate gate_cases  (.clk(stamp_clk_n),  .pass(stamp_at[3]),                 .gated(cases_clk));
+  conv_ctrl_fall_gate gate_take   (.clk(rclk),       .pass(take),                        .gated(take_clk));
+  conv_ctrl_fall_gate gate_decode (.clk(rclk),  .pass(stamp_at[1]),                 .gated(decode_clk));
+  conv_ctrl_fall_gate gate_frame0 (.clk(rclk),  .pass(frame_at[1] && !frame_odd),   .gated(frame_clk0));
+  conv_ctrl_fall_gate gate_frame1 (.clk(rclk),  .pass(frame_at[1] && frame_odd),    .gated(frame_clk1));
+  conv_ctrl_fall_gate gate_span   (.clk(rclk),  .pass(stamp_at[2]),                 .gated(span_clk));
+  conv_ctrl_fall_gate gate_file0  (.clk(rclk),  .pass(frame_at[3] && !frame_odd),   .gated(file_clk0));
+  conv_ctrl_fall_gate gate_file1  (.clk(rclk),  .pass(frame_at[3] && frame_odd),    .gated(file_clk1));
+  conv_ctrl_fall_gate gate_cases  (.clk(rclk),  .pass(stamp_at[3]),                 .gated(cases_clk));
 
   // The taken sample: bank B, held since the rising edge, and the count of
   // that edge. Its inputs pass one AND gate each, open only in the cycle
@@ -691,9 +683,9 @@ module conv_ctrl #(
   logic        difference_clk;
   logic        estimate_clk;
 
-  conv_ctrl_and_gate gate_newer      (.clk(frame_clk_n), .pass(frame_at[1]), .gated(newer_clk));
-  conv_ctrl_and_gate gate_difference (.clk(frame_clk_n), .pass(frame_at[2]), .gated(difference_clk));
-  conv_ctrl_and_gate gate_estimate   (.clk(frame_clk_n), .pass(frame_at[3]), .gated(estimate_clk));
+  conv_ctrl_fall_gate gate_newer      (.clk(rclk), .pass(frame_at[1]), .gated(newer_clk));
+  conv_ctrl_fall_gate gate_difference (.clk(rclk), .pass(frame_at[2]), .gated(difference_clk));
+  conv_ctrl_fall_gate gate_estimate   (.clk(rclk), .pass(frame_at[3]), .gated(estimate_clk));
 
   always_ff @(posedge newer_clk)
     frame_newer <= frame_odd;
@@ -905,10 +897,7 @@ module conv_ctrl #(
   logic       drop_clk;
   logic       load_clk;
 
-  assign stamp_busy = |stamp_at || run[0] != 4'd0 || run[1] != 4'd0;
-
-  conv_ctrl_and_gate gate_stamps (.clk(rclk_n), .pass(stamp_busy), .gated(stamp_clk_n));
-  conv_ctrl_and_gate gate_load   (.clk(stamp_clk_n), .pass(stamp_at[4]), .gated(load_clk));
+  conv_ctrl_fall_gate gate_load   (.clk(rclk), .pass(stamp_at[4]), .gated(load_clk));
 
   always_ff @(posedge load_clk)
     loaded_good <= load_good;
@@ -968,8 +957,8 @@ module conv_ctrl #(
     assign load_now = loading[d];
     assign stepping = run[d] != 4'd0 && run[d] <= 4'd6;
 
-    conv_ctrl_and_gate gate_hold      (.clk(stamp_clk_n), .pass(load_now),             .gated(hold_clk));
-    conv_ctrl_and_gate gate_remainder (.clk(stamp_clk_n), .pass(load_now || stepping), .gated(remainder_clk));
+    conv_ctrl_fall_gate gate_hold      (.clk(rclk), .pass(load_now),             .gated(hold_clk));
+    conv_ctrl_fall_gate gate_remainder (.clk(rclk), .pass(load_now || stepping), .gated(remainder_clk));
 
     always_ff @(posedge hold_clk or negedge rst_n)
       if (!rst_n) begin
@@ -1010,7 +999,7 @@ module conv_ctrl #(
 
     for (genvar i = 1; i <= 6; i++) begin : g_digit
       logic digit_clk;
-      conv_ctrl_and_gate gate_digit (.clk(stamp_clk_n), .pass(run[d] == 4'(7 - i)), .gated(digit_clk));
+      conv_ctrl_fall_gate gate_digit (.clk(rclk), .pass(run[d] == 4'(7 - i)), .gated(digit_clk));
       always_ff @(posedge digit_clk or negedge rst_n)
         if (!rst_n) quotient[d][13 - 2 * i -: 2] <= '0;
         else        quotient[d][13 - 2 * i -: 2] <= digit;
@@ -1191,14 +1180,26 @@ module conv_ctrl_gate (
   assign gated = clk | hold;
 endmodule
 
-// Clock gate parked low: pass changes only while clk is low
+// Clock gate for rclk's falling edge, parked low: NOT clk AND pass, one
+// cell from clk; pass changes only while clk is high
 (* keep_hierarchy *)
-module conv_ctrl_and_gate (
+module conv_ctrl_fall_gate (
   input  logic clk,
   input  logic pass,
   output logic gated
 );
-  assign gated = clk & pass;
+  assign gated = ~clk & pass;
+endmodule
+
+// Clock gate for rclk's falling edge, parked high: NOT clk OR hold, one
+// cell from clk; hold changes only while clk is low
+(* keep_hierarchy *)
+module conv_ctrl_fall_hold_gate (
+  input  logic clk,
+  input  logic hold,
+  output logic gated
+);
+  assign gated = ~clk | hold;
 endmodule
 
 // Clock gate for rclk's falling edge with an enable from outside rclk's

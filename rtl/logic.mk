@@ -135,3 +135,20 @@ build/logic/power_%.txt: build/logic/tb_power.vvp build/logic/conv_ctrl.syn.v fl
 	  --skip-ns $$(sed -n 's/^skip_ns = //p' build/logic/power_$*.log) > build/logic/power_$*.out
 	@sed -n 's/^logic_mw = /logic_mw_$*_per_us = /p' build/logic/power_$*.out > $@
 	@test -s $@
+
+# ---------------------------------------------------------------------
+# The stock OpenROAD flow (ORFS, ihp-sg13g2): synthesis to detailed
+# routing, slow and fast Liberty with a 5% derate; prints its figures
+# ---------------------------------------------------------------------
+
+FLOW_SOURCES := $(LOGIC_RTL) flow/flow.sh flow/orfs.mk flow/conv_ctrl.sdc flow/post_cts.tcl \
+                flow/tracks.tcl flow/fastroute.tcl flow/flow_figures.py
+
+.PHONY: flow
+flow: build/flow/figures.txt
+	@cat $<
+
+build/flow/figures.txt: $(FLOW_SOURCES)
+	@mkdir -p $(@D)
+	flow/flow.sh > $@.tmp
+	@mv $@.tmp $@
