@@ -53,8 +53,11 @@ set_input_delay -min [expr {$open_early + $core_min}] -clock rclk -clock_fall -a
   [get_ports {qb[*] jb[*]}]
 set_output_delay -min [expr {-$open_early}] -clock rclk -clock_fall [get_ports openb]
 
-# W17, latest opening: the buffer and gate driver at ss (0.35 ns) and
-# the latches' tracking time at ss (0.45 ns) before the next close
+# W17, latest opening: at ss the core opens bank B 0.54 ns later after
+# openb than it closes it after REFCLK (tdc deck with openb 0.9 ns after
+# rclk falls: open 0.56 ns of the 2 ns half cycle), and a latch follows
+# its input 0.22 ns after it opens (latch bench, tq at ss); 0.76 ns in
+# all before the next rising edge, rounded up
 set open_late 0.80
 set_output_delay -max $open_late -clock rclk -add_delay [get_ports openb]
 

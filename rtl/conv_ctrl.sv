@@ -309,12 +309,18 @@ module conv_ctrl #(
   // the next rising edge. Until rst_n, openb follows lrst_n, so that bank
   // B holds the first frame's sample on the edge that releases the logic.
   logic [2:0] phase;
-  logic [2:0] phase_flip;
+  logic [2:1] phase_flip;
   logic       parity_rise;
 
-  assign phase_flip = {phase[1] & phase[0], phase[0], 1'b1};
+  assign phase_flip = {phase[1] & phase[0], phase[0]};
 
-  for (genvar i = 0; i < 3; i++) begin : g_phase
+  // The low bit flips on every falling edge, on rclk itself: a register
+  // of the tree's shallow register branch, so that openb leaves early
+  always_ff @(negedge rclk or negedge rst_n)
+    if (!rst_n) phase[0] <= 1'b0;
+    else        phase[0] <= ~phase[0];
+
+  for (genvar i = 1; i < 3; i++) begin : g_phase
     logic bit_clk;
     conv_ctrl_fall_hold_gate gate_bit (.clk(rclk), .hold(!phase_flip[i]), .gated(bit_clk));
     always_ff @(posedge bit_clk or negedge rst_n)
@@ -1217,7 +1223,10 @@ module conv_ctrl_latch_gate (
 endmodule
 
 // Bank B's open request: the falling-edge parity against its rising-edge
-// copy, lrst_n until the logic is released
+// copy, lrst_n until the logic is released. The parity of the falling
+// edge selects last, in a multiplexer kept apart, between two levels that
+// settle while rclk is high, so that one cell follows its register toward
+// the core.
 (* keep_hierarchy *)
 module conv_ctrl_open (
   input  logic lrst_n,
@@ -1226,5 +1235,19 @@ module conv_ctrl_open (
   input  logic rise,
   output logic open
 );
-  assign open = lrst_n & (~rst_n | (fall ^ rise));
+  logic open_if_high;
+  logic open_if_low;
+  assign open_if_high = lrst_n & (~rst_n | ~rise);
+  assign open_if_low  = lrst_n & (~rst_n | rise);
+  conv_ctrl_select select (.pick(fall), .high(open_if_high), .low(open_if_low), .out(open));
+endmodule
+
+(* keep_hierarchy *)
+module conv_ctrl_select (
+  input  logic pick,
+  input  logic high,
+  input  logic low,
+  output logic out
+);
+  assign out = pick ? high : low;
 endmodule

@@ -67,3 +67,36 @@ Still not met with frames: 0.3 mW with no hits and 15 pJ a hit. The per-cycle pa
 0.25 mW, and the divider near 14 pJ; meeting both needs C captured only for the samples that are
 taken, a cheaper division (one divider, or a reciprocal of D per frame paid for by fewer stamp
 stages), and fewer registers in the stamp path.
+
+## Since the stock flow (size and power, still not met)
+
+Each figure below is `make logic-power` (gate-level replay, typical Liberty, 2 us window) and the
+project's synthesis (`make synth`, typical Liberty), run of 2026-12-22.
+
+| version | registers | cells, um2 (make synth) | mW at 0, 5, 15 hits/us | pJ a hit |
+|---|---|---|---|---|
+| frames (before the flow) | 407 | about 52,300 | 0.465, 0.665, 1.049 | 38.9 |
+| falling-edge gates one cell from rclk (`logic-flow-clock-gates.md`) | 407 | 52,177 | 0.450, 0.645, 1.018 | 37.9 |
+| and the open request as a multiplexer after a phase bit on rclk itself (`logic-flow-openb.md`) | 407 | 52,132 | 0.449, 0.644, 1.018 | 38.0 |
+
+The changes the flow needed took 15 uW off the figure with no hits: the stage-wide gates and the
+`rclk` inverter that fed them toggled every cycle, more than the 20 gate inputs now on `rclk`.
+In the `tdc` bench (tt, wake 1, run of 20:27, with the first of these) the logic draws 1.78 mW of
+the IP's 8.06 mW.
+
+In the stock flow, synthesis for area (`ABC_AREA`) gives 60,800 um2 of cells before placement
+against 66,100 with its default script; after the timing repair, tree and fill the routed logic
+holds about 70,000 um2 of cells (`make flow`), against the plan's 15,000.
+
+What the budget needs is not a trim. Of the 407 registers, the two dividers hold about 118 (each:
+remainder 12, D 12, 3D 14, quotient 12, step count, numerator bits, run count), the frame path about
+95 (the taken sample 23, two frame states 26, two D slots 24, the differences, D/8 and its count
+modulo 18), and the stamp's decode, span and case stages about 90. 0.015 mm2 is about a third of
+this, so the next design has to share one datapath among the stamp's stages and the division: a
+single divider (one stamp at a time needs a division shorter than the 5-cycle dead time, so three
+bits a step or a reciprocal of D formed once a frame), the frame's D kept as one state and one
+difference, and the decode done once into one register per sample. The per-cycle part (about
+0.25 mW: C captured on every rising edge, the div domain, bank B's open request and frame phase,
+the late sample's D pins) sets a floor near the 0.3 mW idle budget by itself; C captured only for
+the samples that are taken needs the take decided before the rising edge, which an armed idle
+state does not allow.
