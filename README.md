@@ -45,7 +45,7 @@ The table gives each row of the specification with its figure from that run.
 | power-down current (`pd_current`) | at most 2 uA | 0.548 uA (0.033 VDDA + 0.515 logic leakage) | tt | `standby` | schematic + Liberty |
 | model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | model not built | | | |
 | logic bench (`logic_bench`, `logic_reset`) | 0 | 0 failed checks; 0 unknowns | | `logic` (Icarus) | RTL |
-| logic flow (`flow_*`) | slack at least 0, 0 violations | flow not built | | | |
+| logic flow (`flow_setup`, `flow_hold`, `flow_routed`) | slack at least 0, 0 violations | setup +0.06 ns (openb), hold +0.06 ns, 0 DRC and antenna violations; 70,277 um2 of cells | slow and fast Liberty, 5% derate | `flow` (`make flow`, 2026-12-22 20:45, 12.5 CPU minutes) | routed layout, stock OpenROAD flow |
 
 Each block's supply current at tt (`make supply`, schematic, no hit) is in `docs/records/supply-tt.txt`:
 ring 4.56 mW, bank latches 0.88 mW, prescaler 0.48 mW, tap loads 0.25 mW, the rest 0.22 mW.
@@ -64,8 +64,8 @@ The tests:
     make test
 
 The project's sign-off is the `signoff` command installed on the machine (`signoff help`); the
-project needs it, with ngspice 45, xschem, Icarus Verilog, Yosys and OpenSTA (`sta`), and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/birch_tick.toml` runs every bench at every corner
+project needs it, with ngspice 45, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), the OpenROAD flow
+scripts under `$FLOW_HOME` (`make flow`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/birch_tick.toml` runs every bench at every corner
 and prints a verdict on its last line: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list. CI (`.ci/run`) builds everything from source, runs `make test`
 and then `signoff run` on each configuration in `signoff/`.
@@ -80,7 +80,7 @@ The table lists where each part lives.
 | `spice/` | hand-written levels above: ring, prescaler, core, birch_tick (core and logic with bridges) |
 | `rtl/` | `conv_ctrl.sv`, the conversion logic, and the wrapper that d_cosim loads |
 | `benches/` | ngspice decks (`ring`, `tdc`, `standby`) and their measurement scripts |
-| `flow/` | synthesis on sg13g2_stdcell and the logic's Liberty power |
+| `flow/` | synthesis on sg13g2_stdcell, the logic's Liberty power, and the stock OpenROAD flow of the logic (`flow.sh`, its configuration, constraints and figure script) |
 | `tests/` | pytest for the measurement scripts, the logic's self-checking bench and reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/`, `docs/` | the design review table, the datasheet and design-failure notes |

@@ -42,4 +42,9 @@ logic-sta`, with ideal clocks, had `openb` at 0.82 to 1.02 ns.
   against 0.65 ns through the gate), and its select is two NANDs: `openb` at +0.022 ns after the
   tree (trial, 20:43), 1.19 ns after the fall.
 
-The routed result is in the flow's row in `signoff/pending` or, once met, in the README's table.
+Routed (`make flow`, 2026-12-22 20:45 to 20:58, 12.5 CPU minutes): setup +0.06 ns, with `openb`
+1.14 ns after the fall the worst path; hold +0.06 ns; the reset's recovery +0.61 ns (-2.44 ns before
+placement, where `rst_n` drove about 300 pins unbuffered); no DRC or antenna violation; 70,277 um2 of
+cells at 55% of the core. The power that the flow's final report prints (14.3 mW slow, 22.0 mW fast)
+takes its default switching activity on every net, not the logic's: the logic's power is
+`make logic-power`'s.
