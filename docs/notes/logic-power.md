@@ -81,8 +81,8 @@ project's synthesis (`make synth`, typical Liberty), run of 2026-12-22.
 
 The changes the flow needed took 15 uW off the figure with no hits: the stage-wide gates and the
 `rclk` inverter that fed them toggled every cycle, more than the 20 gate inputs now on `rclk`.
-In the `tdc` bench (tt, wake 1, run of 20:27, with the first of these) the logic draws 1.78 mW of
-the IP's 8.06 mW.
+In the `tdc` bench (tt, wake 1, run of 20:45, with the last of these) the logic draws 1.78 mW of
+the IP's 8.07 mW.
 
 In the stock flow, synthesis for area (`ABC_AREA`) gives 60,800 um2 of cells before placement
 against 66,100 with its default script; after the timing repair, tree and fill the routed logic
