@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells test tdc clean
+.PHONY: all cells layout test tdc clean
 
-all: cells logic synth build/rtl/windows.txt
+all: cells logic synth build/rtl/windows.txt layout
 
 include rtl/logic.mk
 
@@ -28,6 +28,21 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# dcell, dbuf and the ring core drawn in Magic (GDS and .mag in build/layout)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the committed picture of the ring core (docs/ring-layout.png)
+.PHONY: layout-png
+layout-png: build/layout/ring.gds
+	python3 layout/render.py $< docs/ring-layout.png
 
 # the README's test command; it installs the Python packages it imports
 test: all

@@ -52,10 +52,7 @@ C {lab_pin.sym} 880 50 0 0 {name=l17 lab=rhpb}
 C {lab_pin.sym} 920 20 0 0 {name=l18 lab=vdda}
 C {lab_pin.sym} 920 80 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 920 50 0 0 {name=l20 lab=vdda}
-T {wire to two latches, a tap and a feed-forward input} 1060 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 50 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1100 20 0 0 {name=l21 lab=outp}
-C {lab_pin.sym} 1100 80 0 0 {name=l22 lab=vss}
+T {wire load: none here; the drawn cell and the ring core are extracted (layout/ring.tcl)} 1060 120 0 0 0.2 0.2 {}
 
 T {outn rail, the same devices} 100 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -83,6 +80,3 @@ C {lab_pin.sym} 880 300 0 0 {name=l39 lab=rhnb}
 C {lab_pin.sym} 920 270 0 0 {name=l40 lab=vdda}
 C {lab_pin.sym} 920 330 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 920 300 0 0 {name=l42 lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l43 lab=outn}
-C {lab_pin.sym} 1100 330 0 0 {name=l44 lab=vss}
