@@ -25,8 +25,11 @@ commercial 130 nm process* (Sections 2.1 to 2.3).
 ## 1. Results
 
 Each figure below names the run that made it and whether it comes from the schematic, an extracted
-layout or the model. No layout and no model exist yet, so every figure is a schematic one (xschem
-leaf cells with estimated wire loads, hand-written SPICE above them, logic in Icarus through d_cosim).
+layout or the model. No model exists yet, and only the ring core is drawn, so every figure in the
+table is a schematic one (xschem leaf cells with estimated wire loads, hand-written SPICE above them,
+logic in Icarus through d_cosim). The drawn ring core (`layout/ring.tcl`, `signoff/ring_core.toml`:
+DRC and LVS pass) extracts to an LSB of 63.6 ps at ss and 39.4 ps at tt in the ring bench, over the
+50 ps row at ss (`docs/notes/ring-layout-extraction.md`).
 Unless a row says otherwise, the run is the whole `.ci/run` on a clean clone of commit e08e5ec
 (2026-12-22), which ended SIGNOFF OPEN with every failed item on the pending list.
 
@@ -77,6 +80,7 @@ The table lists where each part lives.
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells: dcell, dbuf, latch, jlatch, tap, tspc, clkbuf, rx, gdrv, logicin, enbuf |
+| `layout/` | `ring.tcl`, the Magic script that draws dcell, dbuf and the ring core (`make layout`), and `render.py`, which draws `docs/ring-layout.png` |
 | `spice/` | hand-written levels above: ring, prescaler, core, birch_tick (core and logic with bridges) |
 | `rtl/` | `conv_ctrl.sv`, the conversion logic, and the wrapper that d_cosim loads |
 | `benches/` | ngspice decks (`ring`, `tdc`, `standby`) and their measurement scripts |
