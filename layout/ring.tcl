@@ -3,7 +3,8 @@
 # =====================================================================
 #
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/ring.tcl
-# writes build/layout/{dcell,dbuf,ddum_c,ddum_b,ring}.mag and ring.gds.
+# writes build/layout/{dcell,dbuf,ddum_c,ddum_b,ring}.mag and
+# {dcell,dbuf,ring}.gds (make layout).
 #
 # Cell style. Gates are vertical poly on a 0.41 um column grid: even
 # columns hold source and drain contacts, odd columns gates, so every
