@@ -41,8 +41,10 @@ foreach f [glob -nocomplain *.mag] { file delete $f }
 set G  0.41          ;# column pitch: M2/M3/M4 pitch, gate pitch 0.82
 set P  5.43          ;# cell pitch: 12 columns + contact ends + 0.21 space
 set Y0 1.145         ;# nMOS strip edge above the vss rail [0, 0.30]
-set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.82}]  ;# channel track pitch
-set WP [expr {[info exists ::env(RING_WP)] ? $::env(RING_WP) : 0.82}]  ;# pitch of the rows' joining columns
+# channel track pitch and the pitch of the columns joining the rows: 0.82 um;
+# the first cut used 0.41 (docs/notes/ring-layout-extraction.md)
+set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.82}]
+set WP [expr {[info exists ::env(RING_WP)] ? $::env(RING_WP) : 0.82}]
 
 proc um {v} { return [format %.3fum $v] }
 # transform for the top level: x' = x, y' = $::fy * y + $::oy
