@@ -32,9 +32,10 @@ The table lists each finding with its severity, its fix and its coverage.
 |     | LSB of a reference edge.                     |          | rounded number.                              | ``tdc`` hits 12 ps after and 20 ps before  |         |
 |     |                                              |          |                                              | an edge.                                   |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| R4  | Power-down could not see VDDD; floating      | medium   | REFCLK reaches the logic only through the    | ``standby`` (pd_ua = VDDA transient +      | yes;    |
-|     | core nets into logic inputs.                 |          | gated receiver; core-to-logic nets clamped;  | Liberty leakage); the planted unclamped    | fault   |
-|     |                                              |          | pd_ua counts both supplies.                  | latch output.                              | pending |
+| R4  | Power-down could not see VDDD; floating core | medium   | REFCLK reaches the logic only through the    | ``standby`` (pd_ua = VDDA transient +      | yes     |
+|     | nets into logic inputs.                      |          | gated receiver; core-to-logic nets clamped;  | Liberty leakage, and the latch outputs     |         |
+|     |                                              |          | pd_ua counts both supplies.                  | asleep, row ``pd_clamp``); the planted     |         |
+|     |                                              |          |                                              | unclamped latch output fails ``pd_clamp``. |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
 | R5  | Hits unarmed, in the dead time or at re-arm  | high     | Every HIT edge counted (Gray counter in the  | ``tdc`` 1 ns pulses before READY and in    | yes     |
 |     | went unseen or were stamped stale.           |          | logic, see C5); unstamped edges add to MISS. | the dead time; logic bench.                |         |
@@ -45,14 +46,19 @@ The table lists each finding with its severity, its fix and its coverage.
 | R7  | Counts wrapped at a modulus that is no power | medium   | N = 8C + J in plain binary; differences      | Logic bench with counters started near     | yes     |
 |     | of two.                                      |          | taken modulo 2^(n+3).                        | their wrap.                                |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| R8  | The model would have come from schematic     | medium   | dcell and dbuf drawn as cells; the model     | ``model_lsb`` on extracted netlists.       | no      |
-|     | cells.                                       |          | characterises the extracted cells.           |                                            |         |
+| R8  | The model would have come from schematic     | medium   | dcell and dbuf drawn as cells; the model     | ``model`` bench at every corner            | partly  |
+|     | cells.                                       |          | characterises the extracted cells.           | (``model_lsb``, ``ssp``) on the schematic  |         |
+|     |                                              |          |                                              | cells; on extracted cells once the redrawn |         |
+|     |                                              |          |                                              | core meets its LSB.                        |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| R9  | The extraction allowance read the reference  | high     | Schematic target 32 ps at the slowest        | ``lsb`` on the extracted ring at ss and fs.| no      |
-|     | backwards.                                   |          | corner; measure the extraction ratio first.  | Schematic: ``ring`` at every corner.       |         |
+| R9  | The extraction allowance read the reference  | high     | Schematic target 32 ps at the slowest        | ``ring_core`` (DRC, LVS, bare-core LSB)    | yes     |
+|     | backwards.                                   |          | corner; measure the extraction ratio first.  | and the ring bench with the extracted core |         |
+|     |                                              |          |                                              | at ss and tt: 63.6 ps at ss, missed        |         |
+|     |                                              |          |                                              | (notes, ring layout extraction).           |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| R10 | The timestamp error budget missed terms.     | medium   | ToA to the nearer sample, matched paths,     | ``tdc`` at every corner; the model over    | partly  |
-|     |                                              |          | rounding in the output.                      | every hit phase (not built).               |         |
+| R10 | The timestamp error budget missed terms.     | medium   | ToA to the nearer sample, matched paths,     | ``tdc`` at every corner; the model's       | yes     |
+|     |                                              |          | rounding in the output.                      | timestamp error over every hit phase       |         |
+|     |                                              |          |                                              | (``model.ts_err_max_lsb``).                |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
 | R11 | Calibration and ToA ran with different ring  | medium   | Bank A closed from the hit to the end of     | ``ring`` prints held_shift_ppm, bank A     | yes     |
 |     | loads.                                       |          | calibration; latch load independent of g.    | held against open, at every corner.        |         |
@@ -130,14 +136,18 @@ The third table lists each finding on the first whole-circuit cut with its fix a
 | W7  | The ring started before its reset was        | medium   | pd and rst fall together in the enable       | ``ring`` prints the rails at release and   | yes     |
 |     | released.                                    |          | buffer.                                      | the first states.                          |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| W8  | The logic was larger, deeper and slower than | high     | Calibration in frames, edge encoder, L and   | Logic bench; ``tdc``; the flow's slack     | partly  |
-|     | the job (L = 20).                            |          | dead time shortened.                         | rows (flow not built).                     |         |
+| W8  | The logic was larger, deeper and slower than | high     | Calibration in frames, edge encoder, L and   | Logic bench; ``tdc``; the stock flow's     | partly  |
+|     | the job (L = 20).                            |          | dead time shortened.                         | rows (``flow`` bench, routed, slow and     |         |
+|     |                                              |          |                                              | fast, 5% derate); size and power over      |         |
+|     |                                              |          |                                              | budget.                                    |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
 | W9  | CI ran 46 minutes.                           | medium   | Lean core and a 10 ns awake window in        | CI times in the README.                    | yes     |
 |     |                                              |          | ``ring``.                                    |                                            |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| W10 | The extracted ring may miss 50 ps at ss.     | high     | Ring core drawn first and its extraction     | ``lsb`` on the extracted ring (layout not  | no      |
-|     |                                              |          | ratio measured.                              | built).                                    |         |
+| W10 | The extracted ring may miss 50 ps at ss.     | high     | Ring core drawn first and its extraction     | Extraction ratio at ss and tt measured     | partly  |
+|     |                                              |          | ratio measured.                              | (1.54, notes, ring layout extraction);     |         |
+|     |                                              |          |                                              | ``lsb`` on the extracted ring waits for a  |         |
+|     |                                              |          |                                              | redrawn core.                              |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
 | W11 | A new user's first command failed (no        | medium   | ``make test`` installs requirements.txt;     | Both commands in a fresh clone with an     | yes     |
 |     | pytest; main job over its bound).            |          | ``make tdc`` runs one corner.                | empty HOME.                                |         |
@@ -163,7 +173,7 @@ The third table lists each finding on the first whole-circuit cut with its fix a
 | W17 | Reopen after capture had no edge to come     | high     | Margins bounded both ways, printed.          | ``tdc`` prints ``bankb_reopen_ns`` and     | yes     |
 |     | from.                                        |          |                                              | ``bankb_open_ns``.                         |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
-| W18 | The core had no operating point in some      | medium   | Every node behind a pd header held by a      | ``make ring-mismatch`` (20 samples at sf   | partly  |
-|     | mismatch samples at ff.                      |          | device on pd (latch, tap, tap load, TSPC,    | and ff).                                   |         |
-|     |                                              |          | enable buffer).                              |                                            |         |
+| W18 | The core had no operating point in some      | medium   | Every node behind a pd header held by a      | ``make ring-mismatch``: every sf sample    | partly  |
+|     | mismatch samples at ff.                      |          | device on pd (latch, tap, tap load, TSPC,    | and 19 of 20 ff samples reach an operating |         |
+|     |                                              |          | enable buffer).                              | point (``docs/records``).                  |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
