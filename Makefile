@@ -48,6 +48,13 @@ build/lvs/%.spice: build/cells/%.spice
 	@mkdir -p build/lvs
 	grep -v ' cparasitic ' $< > $@
 
+# the datasheet's model plots (docs/plots/*.png) from a sign-off run that
+# includes the model bench at every corner: make plots RUN=build/signoff/birch_tick
+RUN ?= build/signoff/birch_tick
+.PHONY: plots
+plots:
+	python3 docs/plots/make_plots.py $(RUN) --out docs/plots
+
 # the committed picture of the ring core (docs/ring-layout.png)
 .PHONY: layout-png
 layout-png: build/layout/ring.gds
