@@ -53,6 +53,19 @@ build/lvs/%.spice: build/cells/%.spice
 layout-png: build/layout/ring.gds
 	python3 layout/render.py $< docs/ring-layout.png
 
+# the committed picture of the delay cell's schematic (docs/dcell-schematic.png);
+# the box is the drawing with its texts, which xschem's own fit leaves out,
+# and the font is named for ImageMagick's SVG reader
+SCH_BOX := -190 -160 1160 900
+.PHONY: schematic-png
+schematic-png: cells/dcell.sch
+	@mkdir -p build/schematic $(HOME)/.xschem
+	xschem -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command 'xschem zoom_box $(SCH_BOX); xschem print svg $(CURDIR)/build/schematic/dcell.svg; exit' $< \
+	  > build/schematic/xschem.log 2>&1
+	sed -i 's/<text /<text font-family="DejaVu Sans" /' build/schematic/dcell.svg
+	convert -density 150 -background white -flatten -colors 64 -depth 8 build/schematic/dcell.svg PNG8:docs/dcell-schematic.png
+
 # the README's test command; it installs the Python packages it imports
 test: all
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -80,7 +80,7 @@ The table lists where each part lives.
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: dcell, dbuf, latch, jlatch, tap, tspc, clkbuf, rx, gdrv, logicin, enbuf |
+| `cells/` | xschem leaf cells, each drawn with wires: dcell, dbuf, latch, jlatch, tap, tapload, tspc, clkbuf, rx, gdrv, logicin, enbuf; `make schematic-png` draws `docs/dcell-schematic.png` |
 | `layout/` | `ring.tcl`, the Magic script that draws dcell, dbuf and the ring core (`make layout`), and `render.py`, which draws `docs/ring-layout.png` |
 | `spice/` | hand-written levels above: ring, prescaler, core, birch_tick (core and logic with bridges) |
 | `rtl/` | `conv_ctrl.sv`, the conversion logic, and the wrapper that d_cosim loads |
