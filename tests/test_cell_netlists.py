@@ -130,10 +130,11 @@ def test_device_order_and_auto_net_numbers_do_not_matter(tmp_path):
     assert differences(LATCH, str(path)) == []
 
 
-def test_a_swapped_pin_fails(tmp_path):
-    # drain and source of the tail device exchanged
-    path = _variant(tmp_path, "XMT t g vss vss", "XMT vss g t vss")
+def test_a_swapped_pin_fails():
+    # the committed case: drain and source of the tail device exchanged
+    path = os.path.join(ROOT, "tests", "cases", "cell_netlist_faults", "latch_swapped_tail.spice")
     diff = differences(LATCH, path)
+    assert len(diff) == 2
     assert "- XMT t g vss vss sg13_lv_nmos l=0.13u m=1 ng=1 w=0.6u" in diff
     assert "+ XMT vss g t vss sg13_lv_nmos l=0.13u m=1 ng=1 w=0.6u" in diff
 
