@@ -26,6 +26,10 @@ T {0.5u: falls
 with EN} 630 1550 0 0 0.2 0.2 {}
 T {reset pull-ups; one small stage behind rst} 420 1830 0 0 0.2 0.2 {}
 T {a} 270 1240 0 0 0.2 0.2 {}
+N 220 1040 260 1040 {}
+N 260 1040 400 1040 {}
+N 380 1380 380 1410 {}
+N 460 1040 600 1040 {}
 N 220 30 240 30 {}
 N 240 0 240 30 {}
 N 220 290 240 290 {}
@@ -92,9 +96,6 @@ N 600 910 620 910 {}
 N 600 910 600 1040 {}
 N 600 1040 600 1170 {}
 N 600 1170 620 1170 {}
-N 220 1040 260 1040 {}
-N 260 1040 400 1040 {}
-N 460 1040 600 1040 {}
 N 660 1040 720 1040 {}
 N 100 880 220 880 {}
 N 220 880 240 880 {}
@@ -119,7 +120,6 @@ N 380 1610 400 1610 {}
 N 400 1610 400 1640 {}
 N 580 1610 600 1610 {}
 N 600 1610 600 1640 {}
-N 380 1380 380 1410 {}
 N 380 1470 380 1520 {}
 N 380 1520 380 1580 {}
 N 380 1520 580 1520 {}
@@ -158,31 +158,31 @@ C {opin.sym} 800 1920 0 0 {name=p18 sig_type=std_logic lab=rstb}
 C {opin.sym} 800 1520 0 0 {name=p19 sig_type=std_logic lab=lrst_n}
 C {iopin.sym} -40 0 0 1 {name=p1 sig_type=std_logic lab=vdda}
 C {iopin.sym} -40 2080 0 1 {name=p14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 30 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 290 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 320 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 470 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 730 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 440 0 0 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 100 760 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 910 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1170 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 910 0 0 {name=M11 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1170 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 910 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1170 0 0 {name=M14 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1040 0 1 {name=l5 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 100 880 0 0 {name=l6 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 100 1200 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1350 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1440 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1610 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1610 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1440 0 0 {name=l9 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 500 1610 0 0 {name=l10 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 340 1320 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 340 1640 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1760 0 0 {name=l13 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 30 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 290 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 470 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 730 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 910 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1170 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1790 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2050 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1760 0 0 {name=l13 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1350 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1440 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1610 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1610 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 910 0 0 {name=M11 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1170 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 910 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1170 0 0 {name=M14 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
