@@ -64,7 +64,7 @@ schematic-png: cells/dcell.sch
 	  --command 'xschem zoom_box $(SCH_BOX); xschem print svg $(CURDIR)/build/schematic/dcell.svg; exit' $< \
 	  > build/schematic/xschem.log 2>&1
 	sed -i 's/<text /<text font-family="DejaVu Sans" /' build/schematic/dcell.svg
-	convert -density 150 -background white -flatten -colors 64 -depth 8 build/schematic/dcell.svg PNG8:docs/dcell-schematic.png
+	convert -density 150 -background white -flatten -colors 64 -depth 8 -strip build/schematic/dcell.svg PNG8:docs/dcell-schematic.png
 
 # the README's test command; it installs the Python packages it imports
 test: all
