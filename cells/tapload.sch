@@ -10,9 +10,8 @@ T {as MPI of the tap} 245 68 0 0 0.2 0.2 {}
 T {as MNI of the tap} 245 395 0 0 0.2 0.2 {}
 T {as MPI of the tap} 725 68 0 0 0.2 0.2 {}
 T {as MNI of the tap} 725 395 0 0 0.2 0.2 {}
-T {wire stub only: the rail sees
-the input stage, so a clk-sized
-load here only costs power} 390 285 0 0 0.2 0.2 {}
+T {as the real tap's clk:
+clkbuf input and tap wire} 390 285 0 0 0.2 0.2 {}
 N 220 30 240 30 {}
 N 240 0 240 30 {}
 N 220 450 240 450 {}
@@ -57,8 +56,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 30 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 450 0 0 {name=MNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 30 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 450 0 0 {name=MNN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 320 330 0 0 {name=CP model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 800 330 0 0 {name=CN model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 330 0 0 {name=CP model=cparasitic C=3.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 330 0 0 {name=CN model=cparasitic C=3.5f spiceprefix=X}
 C {lab_wire.sym} 280 240 0 0 {name=l1 sig_type=std_logic lab=xp}
 C {lab_wire.sym} 760 240 0 0 {name=l2 sig_type=std_logic lab=xn}
 C {ipin.sym} -40 240 0 0 {name=p3 sig_type=std_logic lab=inp}

@@ -306,12 +306,12 @@ module conv_ctrl #(
   // rclk OR a hold that follows the phase while rclk is low. Its low bit
   // toggles every cycle, and openb is that bit against its copy on the
   // rising edge: high from just after the capture on the falling edge to
-  // the next rising edge. Until rst_n, bank B opens on the first falling
-  // edge after lrst_n (open_first), so that it holds the first frame's
-  // sample on the edge that releases the logic; opened at lrst_n itself,
-  // at any phase, the gate could close a runt pulse on the next REFCLK edge.
-  logic       open_first;
-  logic       first_clk;
+  // the next rising edge. Until rst_n, openb rises after the first rising
+  // edge that follows lrst_n (reset_sync[0]), while REFCLK is high, so the
+  // gate driver opens bank B when REFCLK falls and it holds the first
+  // frame's sample on the edge that releases the logic. Raised at lrst_n
+  // itself, at any phase, openb could open a runt pulse that the next
+  // REFCLK edge closes.
   logic [2:0] phase;
   logic [2:1] phase_flip;
   logic       parity_rise;
@@ -336,13 +336,7 @@ module conv_ctrl #(
     if (!rst_n) parity_rise <= 1'b0;
     else        parity_rise <= phase[0];
 
-  // open_first's clock parks high once it is set
-  conv_ctrl_fall_hold_gate gate_first (.clk(rclk), .hold(open_first), .gated(first_clk));
-  always_ff @(posedge first_clk or negedge lrst_n)
-    if (!lrst_n) open_first <= 1'b0;
-    else         open_first <= 1'b1;
-
-  conv_ctrl_open open_b (.first(open_first), .rst_n(rst_n), .fall(phase[0]), .rise(parity_rise),
+  conv_ctrl_open open_b (.first(reset_sync[0]), .rst_n(rst_n), .fall(phase[0]), .rise(parity_rise),
                          .open(openb));
 
   // -------------------------------------------------------------------
@@ -1233,7 +1227,7 @@ module conv_ctrl_latch_gate (
 endmodule
 
 // Bank B's open request: the falling-edge parity against its rising-edge
-// copy; before the logic is released, high from the first falling edge
+// copy; before the logic is released, high from the first rising edge
 // after lrst_n (first, cleared by lrst_n at once). The parity of the falling
 // edge selects last, in a multiplexer kept apart, between two levels that
 // settle while rclk is high, so that one cell follows its register toward

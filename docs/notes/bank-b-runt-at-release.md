@@ -21,12 +21,21 @@ a bank gate that half opens can leave a latch undecided, and the check rightly r
 
 ## Fix
 
-Bank B now opens before the release on the first falling edge of `rclk` after `lrst_n`
-(`open_first` in `conv_ctrl`, one register whose clock parks high once set, cleared by `lrst_n`
-at once), as it does in every cycle after the release. It still holds the first frame's sample on
-the edge that releases the logic.
+Before the release, `openb` now rises after the first rising edge of `rclk` that follows `lrst_n`
+(`reset_sync[0]`, the first stage of the reset synchroniser), while REFCLK is high. The gate driver
+sets bank B's gate only while its REFCLK input is low, so the bank opens cleanly when REFCLK falls and
+closes on the next rising edge, which is the edge that releases the logic: it still holds the first
+frame's sample there. `lrst_n` falling clears it at once.
+
+A first form took a register of its own on the first falling edge after `lrst_n`, through a clock
+gate. It mended the runt too, but its path to `openb` through the gate and the open request's
+multiplexer missed the routed logic's setup check on `openb` by 0.05 ns at the slow corner
+(`make flow`, in the clean-clone sign-off run of 2026-12-22). From `reset_sync[0]`, a rising-edge
+register, the path has the whole high half of the cycle.
 
 ## Since
 
-The same run (fs, wake 2) then gave `ts_err_lsb` 1.04 with 52 bank samples checked, 4 stamps and
-3 misses; `make logic-bench` 0 failures (READY at most 45.5 ns), `make logic-sta` no negative slack.
+With `openb` from `reset_sync[0]`, the same run (fs, wake 2, `signoff sim ... tdc --corner fs --at
+wake=2`) gave `ts_err_lsb` 1.15 with 51 bank samples checked, 4 stamps and 3 misses; `make
+logic-bench` 0 failures (READY at most 45.5 ns). The first form gave 1.04 in the same run and 1.04
+to 1.23 LSB at every corner and wake in the clean-clone sign-off run.

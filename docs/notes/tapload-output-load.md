@@ -33,3 +33,14 @@ Runs on the schematic at tt (`signoff sim ... ring --corner tt --samples 0`, the
 
 0.16 mW saved for 0.4% of LSB. The mismatch samples of the `dnl` row were not rerun for this change
 before the whole sign-off run.
+
+## Withdrawn
+
+The clean-clone sign-off run that followed (`.ci/run`, 2026-12-22) found two costs that the runs
+above did not show. The ring bench at ss -40 C had no operating point: gmin and source stepping
+failed and the transient fallback stopped at its first point with every node at NaN; the same run
+with 3.5 fF converged and met its rows (41.17 ps, coarse margin 2.09 states; `signoff sim ... ring
+--corner ss --at temp=-40`, each circuit once). And the coarse margin of tt mismatch sample 19 fell
+to 1.49 states, under the project's 1.5. The 0.16 mW does not bring the active power within 7 mW on
+its own (7.83 mW at tt in the same run), so the dummies carry 3.5 fF again and the saving is
+withdrawn until the operating point of the ring bench is made robust.
