@@ -43,7 +43,7 @@ set P  5.43          ;# cell pitch: 12 columns + contact ends + 0.21 space
 set Y0 1.145         ;# nMOS strip edge above the vss rail [0, 0.30]
 # channel track pitch and the pitch of the columns joining the rows: 0.82 um;
 # the first cut used 0.41 (docs/notes/ring-layout-extraction.md)
-set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.82}]
+set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.53}]
 set WP [expr {[info exists ::env(RING_WP)] ? $::env(RING_WP) : 0.82}]
 
 proc um {v} { return [format %.3fum $v] }
@@ -248,7 +248,7 @@ select top cell; erase *
 
 set order {0 4 8 3 7 2 6 1 5}           ;# stage at each loop position
 set flipped {1 3 5 7}                   ;# stages drawn with rail A = n
-set XL [expr {0.55 + 9*$WP + 1.4}]        ;# x of position 0's column 0
+set XL 2.7                              ;# x of position 0's column 0
 set dcv [expr {$dc_y2 + 0.995 + 0.17}]  ;# the rows' dcell vdda rails, 0.04 apart
 set ylc [expr {$dcv - ($Y0 - 0.52)}]    ;# dcell channel landings, row y
 # ring.sp's reset nets per stage: rlp rhpb rln rhnb
@@ -301,26 +301,10 @@ foreach s {0 1 2 3 4 5 6 7 8} {
     if {[lindex $rl 1] eq "rst"} { addterm rst $r [expr {$X+[col 9]}] b }
 }
 
-# nets that join the two rows pass beyond the loop's left or right end on
-# Metal4; rst joins there too. Columns of those verticals:
-set xwl {}; for {set i 0} {$i < 10} {incr i} { lappend xwl [expr {$XL - 0.55 - $i*$WP}] }
-set xwr {}; for {set i 0} {$i < 6} {incr i} { lappend xwr [expr {$XL + 5*$P - 0.05 + $i*$WP}] }
-set wrap {}
-foreach net [lsort [array names term]] {
-    set rows {}; foreach t $term($net) { lappend rows [lindex $t 0] }
-    if {[llength [lsort -unique $rows]] < 2} continue
-    # the loop passes the left end between positions 8 and 0
-    set ks {}
-    foreach t $term($net) { if {[lindex $t 0] == 1} { lappend ks [lindex $t 1] } }
-    set left [expr {$net eq "rst" || [tcl::mathfunc::min {*}$ks] < $XL + 2*$P}]
-    if {$left} { set x [lindex $xwl 0]; set xwl [lrange $xwl 1 end]
-    } else { set x [lindex $xwr 0]; set xwr [lrange $xwr 1 end] }
-    lappend wrap $net $x
-    addterm $net 1 $x w
-    addterm $net -1 $x w
-}
-
-# left-edge track assignment in each row's channel
+# nets that join the two rows cross the rows' dcells on a Metal4 column
+# inside the core, between their terminals in the two rows; rst joins the
+# same way. A column keeps 0.41 um from the Metal4 stubs of dbuf
+# landings that reach deeper than its own tracks, and from the others.
 proc tracks {row} {
     set iv {}
     foreach net [array names ::term] {
@@ -339,16 +323,78 @@ proc tracks {row} {
     }
     return [list [llength $ends] $out]
 }
+array set base [array get term]
+set joins {}
+foreach net [lsort [array names term]] {
+    set rows {}; foreach t $term($net) { lappend rows [lindex $t 0] }
+    if {[llength [lsort -unique $rows]] == 2} { lappend joins $net }
+}
+# fixed Metal4: the pd and rstb columns at the left end
+set fixed [list [expr {$XL - 0.55}] [expr {$XL - 0.96}]]
+array set wx {}
+for {set pass 0} {$pass < 40} {incr pass} {
+    array unset term; array set term [array get base]
+    foreach net $joins {
+        if {[info exists wx($net)]} { addterm $net 1 $wx($net) w; addterm $net -1 $wx($net) w }
+    }
+    foreach r {1 -1} {
+        lassign [tracks $r] n asg
+        foreach {net t a b} $asg { set tk($net,$r) $t }
+    }
+    set moved 0
+    foreach net $joins {
+        foreach r {1 -1} {
+            set xs {}
+            foreach t $base($net) { if {[lindex $t 0] == $r} { lappend xs [lindex $t 1] } }
+            set lo($r) [tcl::mathfunc::min {*}$xs]; set hi($r) [tcl::mathfunc::max {*}$xs]
+        }
+        # Metal4 that this net's column must clear
+        if {![info exists seen($net)]} { set seen($net) {} }
+        set busy [concat $fixed $seen($net)]
+        set own {}
+        foreach {n2 x2} [array get wx] { if {$n2 ne $net} { lappend busy $x2 } }
+        foreach n2 [array names base] {
+            foreach t $base($n2) {
+                lassign $t r x kind
+                if {$kind ne "b"} continue
+                if {$n2 eq $net} { lappend own $x; continue }
+                if {![info exists tk($net,$r)] || ![info exists tk($n2,$r)] || $tk($n2,$r) <= $tk($net,$r)} {
+                    lappend busy $x; lappend seen($net) $x
+                }
+            }
+        }
+        set best ""; set cost 1e9
+        for {set x [expr {$XL - 0.5}]} {$x < $XL + 5*$P} {set x [expr {$x + 0.05}]} {
+            set ok 1
+            foreach b $busy { if {abs($x - $b) < 0.43} { set ok 0; break } }
+            foreach b $own { if {abs($x - $b) > 0.01 && abs($x - $b) < 0.43} { set ok 0; break } }
+            if {!$ok} continue
+            set c 0
+            foreach r {1 -1} { set c [expr {$c + max(0, $lo($r) - $x) + max(0, $x - $hi($r))}] }
+            if {$c < $cost - 1e-6} { set cost $c; set best $x }
+        }
+        if {$best eq ""} { error "no Metal4 column for $net" }
+        if {![info exists wx($net)] || abs($wx($net) - $best) > 1e-6} { set wx($net) $best; incr moved }
+    }
+    if {!$moved} break
+}
+if {$moved} { error "row-joining columns did not settle" }
+set wrap {}
+foreach net $joins { lappend wrap $net $wx($net) }
 lassign [tracks 1] nt_top asg_top
 lassign [tracks -1] nt_bot asg_bot
 set nt [expr {max($nt_top, $nt_bot)}]
-set ytop [expr {$ylc + ($nt-1)*$TP}]
-# the dbuf's landings clear the top track's Metal2 stubs by 0.21
-set Yb [expr {$ytop + 0.145 + 0.21 - ($Y0 - 0.52 - 0.145)}]
-puts "channel tracks $nt (top $nt_top, bottom $nt_bot), dbuf origin $Yb"
+# tracks run over the dcell from 1.6 um off the centre line (clear of
+# its pMOS-side Metal2 pads) toward the dbuf; the dbuf sits on the
+# dcell's vss rail or, with more tracks, far enough out that its
+# landings' Metal3 clears the last track
+set ylo 1.6
+set ytop [expr {$ylo + ($nt-1)*$TP}]
+set Yb [expr {max($dcv - 0.30, $ytop + 0.145 + 0.21 - ($Y0 - 0.52 - 0.145))}]
+puts "tracks $nt (top $nt_top, bottom $nt_bot), dbuf origin $Yb"
 
 # ---------------------------------------------------------------------
-# cells: upper row dcell flipped below its channel and dbuf above it,
+# cells: upper row dcell flipped, its vss rail toward the dbuf above it;
 # the lower row its mirror image about y = 0
 # ---------------------------------------------------------------------
 proc place {cell X Y flip} {
@@ -366,10 +412,16 @@ foreach {r xa xb} [list 1 [slot_x 0] [expr {[slot_x 4]+$P}] -1 [slot_x 8] [expr 
         place ddum_c $X [expr {$r*$dcv}] [expr {$r == 1}]
         place ddum_b $X [expr {$r*$Yb}] [expr {$r == -1}]
     }
+    # the dcell and dbuf vss rails joined into one where they part
+    if {$Yb > $dcv - 0.30 + 1e-6} {
+        set ya [expr {$r*($dcv - 0.30)}]; set yb [expr {$r*($Yb + 0.30)}]
+        R ptap [expr {$xa - 2.33}] [expr {min($ya,$yb)}] [expr {$xb + 1.97}] [expr {max($ya,$yb)}]
+        R m1 [expr {$xa - 2.33}] [expr {min($ya,$yb)}] [expr {$xb + 1.97}] [expr {max($ya,$yb)}]
+    }
 }
 
 # ---------------------------------------------------------------------
-# channel wiring
+# track wiring
 # ---------------------------------------------------------------------
 set ::ox 0; set ::fy 1; set ::oy 0
 proc vwire {layer x y1 y2} {
@@ -379,7 +431,9 @@ proc via {v x y} { R $v [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr
 set ylb [expr {$Yb + $Y0 - 0.52}]
 foreach {row asg} [list 1 $asg_top -1 $asg_bot] {
     foreach {net t a b} $asg {
-        set y [expr {$row*($ylc + $t*$TP)}]
+        set y [expr {$row*($ylo + $t*$TP)}]
+        # at least 0.72 um long (Metal3 minimum area)
+        if {$b - $a < 0.72} { set m [expr {($a+$b)/2}]; set a [expr {$m-0.36}]; set b [expr {$m+0.36}] }
         R m3 $a [expr {$y-0.10}] $b [expr {$y+0.10}]
         foreach tm $term($net) {
             lassign $tm r x kind
@@ -455,7 +509,7 @@ set ::ox 0; set ::fy 1; set ::oy 0
 # Metal1, all joined beyond the left end (pd, rstb on Metal4 columns,
 # vss and vdda on Metal2 columns over the rails' Metal1 extensions)
 # ---------------------------------------------------------------------
-set xl0 [expr {[lindex $xwl 0]}]
+set xl0 [expr {$XL - 0.55}]
 set xpd $xl0; set xrstb [expr {$xl0 - $G}]
 set xvss [expr {$xl0 - 2*$G}]; set xvdd [expr {$xl0 - 3*$G}]
 set xend [expr {[slot_x 4] + $P}]
