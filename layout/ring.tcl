@@ -195,7 +195,7 @@ set db_y2 [rails dbuf 1.2 1.0 \
     {0 1.0 2 1.0 4 0.50 6 0.30 8 0.50 10 1.0 12 1.0} \
     {1 1.0 3 0.5 5 0.15 7 0.15 9 0.5 11 1.0} \
     {0 4 8 12} {2 10} {2 6 10} \
-    {0 "" 12 "" 1 inn 3 rlp 9 rln 11 inp} \
+    {4 "" 8 "" 1 inn 3 rlp 9 rln 11 inp} \
     {4 "" 8 "" 1 "" 11 "" 5 rhpb 7 rhnb 3 "" 9 ""} m4 {3 9}]
 # cross-coupling on two Metal3 tracks: oa (rail A's drains, B's gate)
 # over the pMOS strip, ob (rail B's drains, A's gate) beyond the pd track
@@ -286,9 +286,9 @@ foreach s {0 1 2 3 4 5 6 7 8} {
     addterm dob$s $r [expr {$X+[col 11]}] b
     addterm dob$s [row_of $k1] [expr {$X1+[col 11]}] c
     # buffer output pairs: own drains, feed-forward inputs four stages on
-    addterm boa$s $r [expr {$X+[col 0]}] b
+    addterm boa$s $r [expr {$X+[col 4]}] b
     addterm boa$s [row_of $k4] [expr {$X4+[col 3]}] c
-    addterm bob$s $r [expr {$X+[col 12]}] b
+    addterm bob$s $r [expr {$X+[col 8]}] b
     addterm bob$s [row_of $k4] [expr {$X4+[col 9]}] c
     # reset-low gates on rst
     lassign [dc_reset $s] rlp rhpb rln rhnb
