@@ -43,7 +43,7 @@ set P  5.43          ;# cell pitch: 12 columns + contact ends + 0.21 space
 set Y0 1.145         ;# nMOS strip edge above the vss rail [0, 0.30]
 # channel track pitch and the pitch of the columns joining the rows: 0.82 um;
 # the first cut used 0.41 (docs/notes/ring-layout-extraction.md)
-set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.53}]
+set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.60}]
 set WP [expr {[info exists ::env(RING_WP)] ? $::env(RING_WP) : 0.82}]
 
 proc um {v} { return [format %.3fum $v] }
@@ -153,7 +153,11 @@ proc rails {name wn wp nsd ngt psd pgt ndrain nsrc psrc nland pland ntop pmini} 
         R m1 [expr {[col $a]-0.08}] [expr {$yg-0.08}] [expr {[col $b]+0.08}] [expr {$yg+0.08}]
     }
     foreach {c pin} $nland {
-        set yc [landing $c $Y0 1 $ntop [expr {$c in $ndrain}]]
+        # ntop: the landings' top metal, or {metal columns}: only those
+        # columns stack to it, the others stay on Metal2
+        set top [lindex $ntop 0]
+        if {[llength $ntop] > 1 && $c ni [lindex $ntop 1]} { set top m2 }
+        set yc [landing $c $Y0 1 $top [expr {$c in $ndrain}]]
         if {$pin ne ""} { label_at $pin m2 [col $c] $yc }
     }
     foreach {c pin} $pland {
@@ -165,11 +169,21 @@ proc rails {name wn wp nsd ngt psd pgt ndrain nsrc psrc nland pland ntop pmini} 
     label_at vdda m1 [expr {$P/2}] [expr {$yv+0.15}]
     if {$pmini eq ""} { return $y2 }
     set ypd [expr {$y2 + 0.52}]
-    R m3 [expr {[col [lindex $pmini 0]]-0.145}] [expr {$ypd-0.10}] [expr {[col [lindex $pmini end]]+0.145}] [expr {$ypd+0.10}]
+    set pl [expr {[info exists ::pdlayer] ? $::pdlayer : "m3"}]
+    R $pl [expr {[col [lindex $pmini 0]]-0.145}] [expr {$ypd-0.10}] [expr {[col [lindex $pmini end]]+0.145}] [expr {$ypd+0.10}]
     foreach c $pmini {
-        R v2 [expr {[col $c]-0.10}] [expr {$ypd-0.10}] [expr {[col $c]+0.10}] [expr {$ypd+0.10}]
+        set x [col $c]
+        R v2 [expr {$x-0.10}] [expr {$ypd-0.10}] [expr {$x+0.10}] [expr {$ypd+0.10}]
+        if {$pl eq "m5"} {
+            # stacked to Metal5: a Metal3 pad along the track, a Metal4
+            # pad across it (minimum areas), clear of the rails' tracks
+            R m3 [expr {$x-0.36}] [expr {$ypd-0.10}] [expr {$x+0.36}] [expr {$ypd+0.10}]
+            R m4 [expr {$x-0.10}] [expr {$ypd-0.145}] [expr {$x+0.10}] [expr {$ypd+0.575}]
+            R v3 [expr {$x-0.10}] [expr {$ypd-0.10}] [expr {$x+0.10}] [expr {$ypd+0.10}]
+            R v4 [expr {$x-0.10}] [expr {$ypd-0.10}] [expr {$x+0.10}] [expr {$ypd+0.10}]
+        }
     }
-    label_at pd m3 [col [lindex $pmini 0]] $ypd
+    label_at pd $pl [col [lindex $pmini 0]] $ypd
     return $y2
 }
 
@@ -189,6 +203,7 @@ save dcell
 # dbuf: nMOS in 1 11 (1.2), reset low 3 9 (0.15); pMOS cross-coupled
 # 1 11 (1.0, gate the other rail), load 3 9 (0.5, gate pd), reset high
 # 5 7 (0.15); rail A drains 0 4, rail B 8 12
+set ::pdlayer m5
 set db_y2 [rails dbuf 1.2 1.0 \
     {0 1.2 2 1.2 4 0.30 8 0.30 10 1.2 12 1.2} \
     {1 1.2 3 0.15 9 0.15 11 1.2} \
@@ -196,7 +211,7 @@ set db_y2 [rails dbuf 1.2 1.0 \
     {1 1.0 3 0.5 5 0.15 7 0.15 9 0.5 11 1.0} \
     {0 4 8 12} {2 10} {2 6 10} \
     {4 "" 8 "" 1 inn 3 rlp 9 rln 11 inp} \
-    {4 "" 8 "" 1 "" 11 "" 5 rhpb 7 rhnb 3 "" 9 ""} m4 {3 9}]
+    {4 "" 8 "" 1 "" 11 "" 5 rhpb 7 rhnb 3 "" 9 ""} {m4 {1 11 4 8}} {3 9}]
 # cross-coupling on two Metal3 tracks: oa (rail A's drains, B's gate)
 # over the pMOS strip, ob (rail B's drains, A's gate) beyond the pd track
 proc track {y cols} {
@@ -213,6 +228,7 @@ set yoa [expr {$db_y2 + 0.11}]
 set yob [expr {$db_y2 + 0.93}]
 foreach c {4 11} { stub2 $c [expr {$db_y2+0.52}] $yoa }
 foreach c {8 1} { stub2 $c [expr {$db_y2+0.52}] $yob }
+unset ::pdlayer
 track $yoa {4 11}
 track $yob {8 1}
 label_at outp m3 [col 4] $yoa
@@ -323,6 +339,12 @@ proc tracks {row} {
     }
     return [list [llength $ends] $out]
 }
+# track t of a row lies ytrack(t) from the centre line
+set ylo 1.6
+proc ytrack {t} {
+    if {[info exists ::env(RING_TORDER)]} { return [expr {$::ytop - $t*$::TP}] }
+    return [expr {$::ylo + $t*$::TP}]
+}
 array set base [array get term]
 set joins {}
 foreach net [lsort [array names term]] {
@@ -337,10 +359,13 @@ for {set pass 0} {$pass < 40} {incr pass} {
     foreach net $joins {
         if {[info exists wx($net)]} { addterm $net 1 $wx($net) w; addterm $net -1 $wx($net) w }
     }
+    set ntp 0
     foreach r {1 -1} {
         lassign [tracks $r] n asg
         foreach {net t a b} $asg { set tk($net,$r) $t }
+        set ntp [expr {max($ntp, $n)}]
     }
+    set ytop [expr {$ylo + ($ntp-1)*$TP}]
     set moved 0
     foreach net $joins {
         foreach r {1 -1} {
@@ -358,7 +383,7 @@ for {set pass 0} {$pass < 40} {incr pass} {
                 lassign $t r x kind
                 if {$kind ne "b"} continue
                 if {$n2 eq $net} { lappend own $x; continue }
-                if {![info exists tk($net,$r)] || ![info exists tk($n2,$r)] || $tk($n2,$r) <= $tk($net,$r)} {
+                if {![info exists tk($net,$r)] || ![info exists tk($n2,$r)] || [ytrack $tk($n2,$r)] < [ytrack $tk($net,$r)] + 0.50} {
                     lappend busy $x; lappend seen($net) $x
                 }
             }
@@ -431,7 +456,7 @@ proc via {v x y} { R $v [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr
 set ylb [expr {$Yb + $Y0 - 0.52}]
 foreach {row asg} [list 1 $asg_top -1 $asg_bot] {
     foreach {net t a b} $asg {
-        set y [expr {$row*($ylo + $t*$TP)}]
+        set y [expr {$row*[ytrack $t]}]
         # at least 0.72 um long (Metal3 minimum area)
         if {$b - $a < 0.72} { set m [expr {($a+$b)/2}]; set a [expr {$m-0.36}]; set b [expr {$m+0.36}] }
         R m3 $a [expr {$y-0.10}] $b [expr {$y+0.10}]
@@ -439,7 +464,15 @@ foreach {row asg} [list 1 $asg_top -1 $asg_bot] {
             lassign $tm r x kind
             if {$r != $row} continue
             if {$kind eq "c"} { vwire m2 $x [expr {$row*$ylc}] $y; via v2 $x $y }
-            if {$kind eq "b"} { vwire m4 $x [expr {$row*$ylb}] $y; via v3 $x $y }
+            if {$kind eq "b"} {
+                if {$net eq "rst"} {
+                    # the dbuf's reset-gate landings stop at Metal2
+                    set y1 [expr {$row*($ylb-0.145)}]; set y2 [expr {$row*($ylb+0.60)}]
+                    foreach m {m3 m4} { R $m [expr {$x-0.10}] [expr {min($y1,$y2)}] [expr {$x+0.10}] [expr {max($y1,$y2)}] }
+                    via v2 $x [expr {$row*$ylb}]; via v3 $x [expr {$row*$ylb}]
+                }
+                vwire m4 $x [expr {$row*$ylb}] $y; via v3 $x $y
+            }
             if {$kind eq "w"} { via v3 $x $y }
         }
         set ytrk($net,$row) $y
@@ -493,10 +526,11 @@ foreach s {0 1 2 3 4 5 6 7 8} {
     tie_high 5 $db_y2 [lindex $q 1] $ydb_rstb
     tie_high 7 $db_y2 [lindex $q 3] $ydb_rstb
     # the buffer's outputs leave on Metal4 to the core's edge: rail A
-    # from its oa track at column 5, rail B from ob at column 7
+    # from its oa track at column 10, rail B from ob at column 2, clear
+    # of the reset ties' Metal2 at columns 5 and 7
     set edge [expr {$db_y2 + 1.75}]
-    foreach {c yt name} [list 5 [expr {$db_y2+0.11}] [expr {$f ? "b_p$s" : "b_n$s"}] \
-                             7 [expr {$db_y2+0.93}] [expr {$f ? "b_n$s" : "b_p$s"}]] {
+    foreach {c yt name} [list 10 [expr {$db_y2+0.11}] [expr {$f ? "b_p$s" : "b_n$s"}] \
+                             2 [expr {$db_y2+0.93}] [expr {$f ? "b_n$s" : "b_p$s"}]] {
         R v3 [expr {[col $c]-0.10}] [expr {$yt-0.10}] [expr {[col $c]+0.10}] [expr {$yt+0.10}]
         R m4 [expr {[col $c]-0.10}] [expr {$yt-0.145}] [expr {[col $c]+0.10}] $edge
         label_at $name m4 [col $c] [expr {$edge-0.10}]
@@ -505,7 +539,8 @@ foreach s {0 1 2 3 4 5 6 7 8} {
 set ::ox 0; set ::fy 1; set ::oy 0
 
 # ---------------------------------------------------------------------
-# lines along each row: pd and rstb on Metal3, vss and vdda rails on
+# lines along each row: pd and rstb on Metal3 (the dbufs' pd on
+# Metal5, over their pd tracks), vss and vdda rails on
 # Metal1, all joined beyond the left end (pd, rstb on Metal4 columns,
 # vss and vdda on Metal2 columns over the rails' Metal1 extensions)
 # ---------------------------------------------------------------------
@@ -518,9 +553,9 @@ set yrb_c [expr {$dcv - $ydc_rstb}]
 set ypd_b [expr {$Yb + $db_y2 + 0.52}]
 set yrb_b [expr {$Yb + $ydb_rstb}]
 foreach r {1 -1} {
-    foreach {y x} [list $ypd_c $xpd $ypd_b $xpd $yrb_c $xrstb $yrb_b $xrstb] {
-        R m3 [expr {$x-0.145}] [expr {$r*$y-0.10}] [expr {$xend-0.50}] [expr {$r*$y+0.10}]
-        via v3 $x [expr {$r*$y}]
+    foreach {y x m} [list $ypd_c $xpd m3 $ypd_b $xpd m5 $yrb_c $xrstb m3 $yrb_b $xrstb m3] {
+        R $m [expr {$x-0.145}] [expr {$r*$y-0.10}] [expr {$xend-0.50}] [expr {$r*$y+0.10}]
+        via [expr {$m eq "m5" ? "v4" : "v3"}] $x [expr {$r*$y}]
     }
 }
 vwire m4 $xpd [expr {-$ypd_b}] $ypd_b
