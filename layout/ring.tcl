@@ -353,6 +353,7 @@ foreach net [lsort [array names term]] {
 }
 # fixed Metal4: the pd and rstb columns at the left end
 set fixed [list [expr {$XL - 0.55}] [expr {$XL - 0.96}]]
+set ::WSEP [expr {[info exists ::env(RING_WSEP)] ? $::env(RING_WSEP) : 0.0}]
 array set wx {}
 for {set pass 0} {$pass < 40} {incr pass} {
     array unset term; array set term [array get base]
@@ -376,6 +377,7 @@ for {set pass 0} {$pass < 40} {incr pass} {
         # Metal4 that this net's column must clear
         if {![info exists seen($net)]} { set seen($net) {} }
         set busy [concat $fixed $seen($net)]
+        foreach {n2 x2} [array get wx] { if {$n2 ne $net} { lappend busy $x2 } }
         set own {}
         foreach {n2 x2} [array get wx] { if {$n2 ne $net} { lappend busy $x2 } }
         foreach n2 [array names base] {
@@ -388,10 +390,15 @@ for {set pass 0} {$pass < 40} {incr pass} {
                 }
             }
         }
+        # other row-joining columns are kept 1 um off where possible:
+        # they run side by side across both dcells
         set best ""; set cost 1e9
         for {set x [expr {$XL - 0.5}]} {$x < $XL + 5*$P} {set x [expr {$x + 0.05}]} {
             set ok 1
             foreach b $busy { if {abs($x - $b) < 0.43} { set ok 0; break } }
+            foreach {n2 x2} [array get wx] {
+                if {$n2 ne $net && abs($x - $x2) < $::WSEP} { set ok 0; break }
+            }
             foreach b $own { if {abs($x - $b) > 0.01 && abs($x - $b) < 0.43} { set ok 0; break } }
             if {!$ok} continue
             set c 0
@@ -406,6 +413,7 @@ for {set pass 0} {$pass < 40} {incr pass} {
 if {$moved} { error "row-joining columns did not settle" }
 set wrap {}
 foreach net $joins { lappend wrap $net $wx($net) }
+puts "row-joining columns: $wrap"
 lassign [tracks 1] nt_top asg_top
 lassign [tracks -1] nt_bot asg_bot
 set nt [expr {max($nt_top, $nt_bot)}]
