@@ -9,25 +9,29 @@
 # Cell style. Gates are vertical poly on a 0.41 um column grid: even
 # columns hold source and drain contacts, odd columns gates, so every
 # terminal has a column of its own for a vertical via and wire. The
-# nMOS strip sits on the channel side of a cell, the pMOS strip beyond
+# nMOS strip sits on the track side of a cell, the pMOS strip beyond
 # it in the n-well; a drain column joins both strips in Metal1. Each
 # cell has two rails, A on the left (columns 0 to 6) and B mirrored on
 # the right (6 to 12); rail A's pull-down gate is the left input.
 #
-# Core. Two rows of stages (dcell and dbuf facing a routing channel
-# between them), the lower row flipped about the core's centre line,
-# where the two rows' dcells share their vdda rail and n-well. The loop
-# visits positions 0..4 left to right in the upper row and 5..8 right
-# to left in the lower row, half a pitch in, holding stages
-# 0 4 8 3 7 2 6 1 5: each feed-forward wire spans one pitch and each
-# direct wire two (reference paper, Section 2.3). Stages 1 3 5 7 are
-# drawn with rail A as their n rail, so every direct pair and every
-# feed-forward pair joins rail A to rail A and B to B: each stage
-# inverts its pair in place, and the ring's one crossing (stage 8 into
-# stage 0) is drawn like every other pair. Channel wires are Metal3
-# tracks; dcell terminals reach them on Metal2, dbuf terminals on
-# Metal4; the two rows join on Metal4 beyond the loop's ends, where
-# shorted dummy rails close each row.
+# Core. Two rows of stages, the lower row flipped about the core's
+# centre line, where the two rows' dcells share their vdda rail and
+# n-well; each row's dbuf sits beyond its dcell, the two facing each
+# other with their landings. The loop visits positions 0..4 left to
+# right in the upper row and 5..8 right to left in the lower row, half
+# a pitch in, holding stages 0 4 8 3 7 2 6 1 5: each feed-forward wire
+# spans one pitch and each direct wire two (reference paper, Section
+# 2.3). Stages 1 3 5 7 are drawn with rail A as their n rail, so every
+# direct pair and every feed-forward pair joins rail A to rail A and B
+# to B: each stage inverts its pair in place, and the ring's one
+# crossing (stage 8 into stage 0) is drawn like every other pair. The
+# pairs run on Metal3 tracks over the dcells, between their centre-side
+# pads and the dbufs (no separate channel); dcell terminals reach them
+# on Metal2, dbuf terminals on Metal4, and the pairs that join the two
+# rows cross the dcells on Metal4 columns between their ends. A dbuf's
+# outputs leave its drain columns beside the reset gates, not beside its
+# inputs: side by side, an input and its inverted output wire would
+# couple as a Miller capacitance. Shorted dummy rails close each row.
 
 set out [file normalize [lindex [concat $argv build/layout] end]]
 if {[info exists ::env(RING_OUT)]} { set out $::env(RING_OUT) }
@@ -41,10 +45,10 @@ foreach f [glob -nocomplain *.mag] { file delete $f }
 set G  0.41          ;# column pitch: M2/M3/M4 pitch, gate pitch 0.82
 set P  5.43          ;# cell pitch: 12 columns + contact ends + 0.21 space
 set Y0 1.145         ;# nMOS strip edge above the vss rail [0, 0.30]
-# channel track pitch and the pitch of the columns joining the rows: 0.82 um;
-# the first cut used 0.41 (docs/notes/ring-layout-extraction.md)
+# track pitch: 0.60 um, the widest that keeps the core within 32 x 24 um
+# with nine tracks a row; channel cores used 0.41 and 0.82, tracks over
+# the cells 0.82 and 0.53 (docs/notes/ring-layout-extraction.md)
 set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.60}]
-set WP [expr {[info exists ::env(RING_WP)] ? $::env(RING_WP) : 0.82}]
 
 proc um {v} { return [format %.3fum $v] }
 # transform for the top level: x' = x, y' = $::fy * y + $::oy
@@ -118,7 +122,7 @@ proc label_at {name layer x y} {
 #   psd pgt  pMOS likewise
 #   ndrain   drain columns (joined to the pMOS drain above)
 #   nsrc psrc  source columns (to vss / vdda)
-#   nland    channel-side landings {col name}; pland pMOS-side {col name}
+#   nland    track-side landings {col name}; pland pMOS-side {col name}
 # returns the pMOS strip's far edge y2
 # ---------------------------------------------------------------------
 proc rails {name wn wp nsd ngt psd pgt ndrain nsrc psrc nland pland ntop pmini} {
@@ -266,7 +270,7 @@ set order {0 4 8 3 7 2 6 1 5}           ;# stage at each loop position
 set flipped {1 3 5 7}                   ;# stages drawn with rail A = n
 set XL 2.7                              ;# x of position 0's column 0
 set dcv [expr {$dc_y2 + 0.995 + 0.17}]  ;# the rows' dcell vdda rails, 0.04 apart
-set ylc [expr {$dcv - ($Y0 - 0.52)}]    ;# dcell channel landings, row y
+set ylc [expr {$dcv - ($Y0 - 0.52)}]    ;# dcell track-side landings, row y
 # ring.sp's reset nets per stage: rlp rhpb rln rhnb
 proc dc_reset {s} {
     if {$s <= 3} { return {vss rstb rst vdda} }
@@ -284,7 +288,7 @@ proc slot_x {k} {
     return [expr {$::XL + (8.5 - $k)*$::P}]
 }
 
-# channel terminals: net -> {row x kind}, kind c (dcell, Metal2) or b (dbuf, Metal4)
+# track terminals: net -> {row x kind}, kind c (dcell, Metal2) or b (dbuf, Metal4)
 array set term {}
 proc addterm {net row x kind} { lappend ::term($net) [list $row $x $kind] }
 
