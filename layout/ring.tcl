@@ -449,8 +449,10 @@ foreach {r xa xb} [list 1 [slot_x 0] [expr {[slot_x 4]+$P}] -1 [slot_x 8] [expr 
         place ddum_c $X [expr {$r*$dcv}] [expr {$r == 1}]
         place ddum_b $X [expr {$r*$Yb}] [expr {$r == -1}]
     }
-    # the dcell and dbuf vss rails joined into one where they part
-    if {$Yb > $dcv - 0.30 + 1e-6} {
+    # the dcell and dbuf vss rails joined into one where they are too close
+    # to stand apart; farther apart, nothing lies between them under the
+    # tracks (a Metal1 plane there adds to every track)
+    if {$Yb > $dcv - 0.30 + 1e-6 && $Yb < $dcv + 0.30} {
         set ya [expr {$r*($dcv - 0.30)}]; set yb [expr {$r*($Yb + 0.30)}]
         R ptap [expr {$xa - 2.33}] [expr {min($ya,$yb)}] [expr {$xb + 1.97}] [expr {max($ya,$yb)}]
         R m1 [expr {$xa - 2.33}] [expr {min($ya,$yb)}] [expr {$xb + 1.97}] [expr {max($ya,$yb)}]

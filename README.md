@@ -28,8 +28,8 @@ Each figure below names the run that made it and whether it comes from the schem
 layout or the model. Every figure in the table is a schematic one (xschem leaf cells with estimated
 wire loads, hand-written SPICE above them, logic in Icarus through d_cosim), or the model's from
 schematic cells (the `model` rows, from `signoff sim` runs of the `model` bench). The drawn ring core
-(`layout/ring.tcl`, `signoff/ring_core.toml`: DRC and LVS pass, bare-core LSB 48.4 ps at ss, 32.0 x 24.0 um)
-extracts to an LSB of 53.4 ps at ss and 33.2 ps at tt in the ring bench, over the 50 ps row at ss, so
+(`layout/ring.tcl`, `signoff/ring_core.toml`: DRC and LVS pass, bare-core LSB 48.2 ps at ss, 32.0 x 24.0 um)
+extracts to an LSB of 53.3 ps at ss and 33.1 ps at tt in the ring bench, over the 50 ps row at ss, so
 the converter's benches still run the schematic ring (`docs/notes/ring-layout-extraction.md`).
 Unless a row says otherwise, the run is the whole `.ci/run` on a clean clone of commit e08e5ec
 (2026-12-22), which ended SIGNOFF OPEN with every failed item on the pending list.

@@ -57,7 +57,7 @@ a stamped hit, or a second edge while armed adds one to `MISS`. A `HIT` that is 
 
 The figures below come from the runs named beside them. Only the ring core is drawn
 (`docs/ring-layout.png`, 32.0 x 24.0 um); with its extraction in place the ring bench gives an LSB
-of 53.4 ps at ss 85 C and 33.2 ps at tt, over the 50 ps limit at ss (`docs/notes/ring-layout-extraction.md`,
+of 53.3 ps at ss 85 C and 33.1 ps at tt, over the 50 ps limit at ss (`docs/notes/ring-layout-extraction.md`,
 signoff sim of the ring bench at ss and tt, nominal runs). Every other figure is from
 the schematic (xschem cells with estimated wire loads, hand-written SPICE above them, the logic in
 Icarus through d_cosim) unless it says otherwise.
