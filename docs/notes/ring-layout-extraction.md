@@ -37,7 +37,9 @@ prescaler; ring_core is the bare core's own bench, benches/ring_core.sp):
 Attempt 2 was kept until attempt 8, which is kept now: the core meets the bare-core
 row and the plan's 32 x 24 um (766.6 um2 against 768), but not the ring bench's
 50 ps at ss. Bare core at ff: 25.0 ps (attempt 1), 22.7 ps (attempt 2), 21.41
-(3), 21.04 (4), 19.28 (5), 19.11 (6), 18.89 (7), 18.83 ps (8). Tried and dropped, each one
+(3), 21.04 (4), 19.28 (5), 19.11 (6), 18.89 (7), 18.83 ps (8); the tt figures of
+attempts 3 and 4 were run but not read before the next change. The ring bench was
+run on attempts 7 and 8 only. Tried and dropped, each one
 run: on attempt 5, the tracks in reverse order, nearest the dbufs first (49.58 ps
 at ss); on attempt 7, the tracks ordered by their distance from the dcells'
 landings (48.89 ps), row-joining columns kept 1 um apart (48.98 ps: the
