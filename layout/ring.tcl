@@ -9,25 +9,29 @@
 # Cell style. Gates are vertical poly on a 0.41 um column grid: even
 # columns hold source and drain contacts, odd columns gates, so every
 # terminal has a column of its own for a vertical via and wire. The
-# nMOS strip sits on the channel side of a cell, the pMOS strip beyond
+# nMOS strip sits on the track side of a cell, the pMOS strip beyond
 # it in the n-well; a drain column joins both strips in Metal1. Each
 # cell has two rails, A on the left (columns 0 to 6) and B mirrored on
 # the right (6 to 12); rail A's pull-down gate is the left input.
 #
-# Core. Two rows of stages (dcell and dbuf facing a routing channel
-# between them), the lower row flipped about the core's centre line,
-# where the two rows' dcells share their vdda rail and n-well. The loop
-# visits positions 0..4 left to right in the upper row and 5..8 right
-# to left in the lower row, half a pitch in, holding stages
-# 0 4 8 3 7 2 6 1 5: each feed-forward wire spans one pitch and each
-# direct wire two (reference paper, Section 2.3). Stages 1 3 5 7 are
-# drawn with rail A as their n rail, so every direct pair and every
-# feed-forward pair joins rail A to rail A and B to B: each stage
-# inverts its pair in place, and the ring's one crossing (stage 8 into
-# stage 0) is drawn like every other pair. Channel wires are Metal3
-# tracks; dcell terminals reach them on Metal2, dbuf terminals on
-# Metal4; the two rows join on Metal4 beyond the loop's ends, where
-# shorted dummy rails close each row.
+# Core. Two rows of stages, the lower row flipped about the core's
+# centre line, where the two rows' dcells share their vdda rail and
+# n-well; each row's dbuf sits beyond its dcell, the two facing each
+# other with their landings. The loop visits positions 0..4 left to
+# right in the upper row and 5..8 right to left in the lower row, half
+# a pitch in, holding stages 0 4 8 3 7 2 6 1 5: each feed-forward wire
+# spans one pitch and each direct wire two (reference paper, Section
+# 2.3). Stages 1 3 5 7 are drawn with rail A as their n rail, so every
+# direct pair and every feed-forward pair joins rail A to rail A and B
+# to B: each stage inverts its pair in place, and the ring's one
+# crossing (stage 8 into stage 0) is drawn like every other pair. The
+# pairs run on Metal3 tracks over the dcells, between their centre-side
+# pads and the dbufs (no separate channel); dcell terminals reach them
+# on Metal2, dbuf terminals on Metal4, and the pairs that join the two
+# rows cross the dcells on Metal4 columns between their ends. A dbuf's
+# outputs leave its drain columns beside the reset gates, not beside its
+# inputs: side by side, an input and its inverted output wire would
+# couple as a Miller capacitance. Shorted dummy rails close each row.
 
 set out [file normalize [lindex [concat $argv build/layout] end]]
 if {[info exists ::env(RING_OUT)]} { set out $::env(RING_OUT) }
@@ -41,10 +45,10 @@ foreach f [glob -nocomplain *.mag] { file delete $f }
 set G  0.41          ;# column pitch: M2/M3/M4 pitch, gate pitch 0.82
 set P  5.43          ;# cell pitch: 12 columns + contact ends + 0.21 space
 set Y0 1.145         ;# nMOS strip edge above the vss rail [0, 0.30]
-# channel track pitch and the pitch of the columns joining the rows: 0.82 um;
-# the first cut used 0.41 (docs/notes/ring-layout-extraction.md)
-set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.82}]
-set WP [expr {[info exists ::env(RING_WP)] ? $::env(RING_WP) : 0.82}]
+# track pitch: 0.60 um, the widest that keeps the core within 32 x 24 um
+# with nine tracks a row; channel cores used 0.41 and 0.82, tracks over
+# the cells 0.82 and 0.53 (docs/notes/ring-layout-extraction.md)
+set TP [expr {[info exists ::env(RING_TP)] ? $::env(RING_TP) : 0.60}]
 
 proc um {v} { return [format %.3fum $v] }
 # transform for the top level: x' = x, y' = $::fy * y + $::oy
@@ -118,7 +122,7 @@ proc label_at {name layer x y} {
 #   psd pgt  pMOS likewise
 #   ndrain   drain columns (joined to the pMOS drain above)
 #   nsrc psrc  source columns (to vss / vdda)
-#   nland    channel-side landings {col name}; pland pMOS-side {col name}
+#   nland    track-side landings {col name}; pland pMOS-side {col name}
 # returns the pMOS strip's far edge y2
 # ---------------------------------------------------------------------
 proc rails {name wn wp nsd ngt psd pgt ndrain nsrc psrc nland pland ntop pmini} {
@@ -153,7 +157,11 @@ proc rails {name wn wp nsd ngt psd pgt ndrain nsrc psrc nland pland ntop pmini} 
         R m1 [expr {[col $a]-0.08}] [expr {$yg-0.08}] [expr {[col $b]+0.08}] [expr {$yg+0.08}]
     }
     foreach {c pin} $nland {
-        set yc [landing $c $Y0 1 $ntop [expr {$c in $ndrain}]]
+        # ntop: the landings' top metal, or {metal columns}: only those
+        # columns stack to it, the others stay on Metal2
+        set top [lindex $ntop 0]
+        if {[llength $ntop] > 1 && $c ni [lindex $ntop 1]} { set top m2 }
+        set yc [landing $c $Y0 1 $top [expr {$c in $ndrain}]]
         if {$pin ne ""} { label_at $pin m2 [col $c] $yc }
     }
     foreach {c pin} $pland {
@@ -165,11 +173,21 @@ proc rails {name wn wp nsd ngt psd pgt ndrain nsrc psrc nland pland ntop pmini} 
     label_at vdda m1 [expr {$P/2}] [expr {$yv+0.15}]
     if {$pmini eq ""} { return $y2 }
     set ypd [expr {$y2 + 0.52}]
-    R m3 [expr {[col [lindex $pmini 0]]-0.145}] [expr {$ypd-0.10}] [expr {[col [lindex $pmini end]]+0.145}] [expr {$ypd+0.10}]
+    set pl [expr {[info exists ::pdlayer] ? $::pdlayer : "m3"}]
+    R $pl [expr {[col [lindex $pmini 0]]-0.145}] [expr {$ypd-0.10}] [expr {[col [lindex $pmini end]]+0.145}] [expr {$ypd+0.10}]
     foreach c $pmini {
-        R v2 [expr {[col $c]-0.10}] [expr {$ypd-0.10}] [expr {[col $c]+0.10}] [expr {$ypd+0.10}]
+        set x [col $c]
+        R v2 [expr {$x-0.10}] [expr {$ypd-0.10}] [expr {$x+0.10}] [expr {$ypd+0.10}]
+        if {$pl eq "m5"} {
+            # stacked to Metal5: a Metal3 pad along the track, a Metal4
+            # pad across it (minimum areas), clear of the rails' tracks
+            R m3 [expr {$x-0.36}] [expr {$ypd-0.10}] [expr {$x+0.36}] [expr {$ypd+0.10}]
+            R m4 [expr {$x-0.10}] [expr {$ypd-0.145}] [expr {$x+0.10}] [expr {$ypd+0.575}]
+            R v3 [expr {$x-0.10}] [expr {$ypd-0.10}] [expr {$x+0.10}] [expr {$ypd+0.10}]
+            R v4 [expr {$x-0.10}] [expr {$ypd-0.10}] [expr {$x+0.10}] [expr {$ypd+0.10}]
+        }
     }
-    label_at pd m3 [col [lindex $pmini 0]] $ypd
+    label_at pd $pl [col [lindex $pmini 0]] $ypd
     return $y2
 }
 
@@ -189,14 +207,15 @@ save dcell
 # dbuf: nMOS in 1 11 (1.2), reset low 3 9 (0.15); pMOS cross-coupled
 # 1 11 (1.0, gate the other rail), load 3 9 (0.5, gate pd), reset high
 # 5 7 (0.15); rail A drains 0 4, rail B 8 12
+set ::pdlayer m5
 set db_y2 [rails dbuf 1.2 1.0 \
     {0 1.2 2 1.2 4 0.30 8 0.30 10 1.2 12 1.2} \
     {1 1.2 3 0.15 9 0.15 11 1.2} \
     {0 1.0 2 1.0 4 0.50 6 0.30 8 0.50 10 1.0 12 1.0} \
     {1 1.0 3 0.5 5 0.15 7 0.15 9 0.5 11 1.0} \
     {0 4 8 12} {2 10} {2 6 10} \
-    {0 "" 12 "" 1 inn 3 rlp 9 rln 11 inp} \
-    {4 "" 8 "" 1 "" 11 "" 5 rhpb 7 rhnb 3 "" 9 ""} m4 {3 9}]
+    {4 "" 8 "" 1 inn 3 rlp 9 rln 11 inp} \
+    {4 "" 8 "" 1 "" 11 "" 5 rhpb 7 rhnb 3 "" 9 ""} {m4 {1 11 4 8}} {3 9}]
 # cross-coupling on two Metal3 tracks: oa (rail A's drains, B's gate)
 # over the pMOS strip, ob (rail B's drains, A's gate) beyond the pd track
 proc track {y cols} {
@@ -213,6 +232,7 @@ set yoa [expr {$db_y2 + 0.11}]
 set yob [expr {$db_y2 + 0.93}]
 foreach c {4 11} { stub2 $c [expr {$db_y2+0.52}] $yoa }
 foreach c {8 1} { stub2 $c [expr {$db_y2+0.52}] $yob }
+unset ::pdlayer
 track $yoa {4 11}
 track $yob {8 1}
 label_at outp m3 [col 4] $yoa
@@ -248,9 +268,9 @@ select top cell; erase *
 
 set order {0 4 8 3 7 2 6 1 5}           ;# stage at each loop position
 set flipped {1 3 5 7}                   ;# stages drawn with rail A = n
-set XL [expr {0.55 + 9*$WP + 1.4}]        ;# x of position 0's column 0
+set XL 2.7                              ;# x of position 0's column 0
 set dcv [expr {$dc_y2 + 0.995 + 0.17}]  ;# the rows' dcell vdda rails, 0.04 apart
-set ylc [expr {$dcv - ($Y0 - 0.52)}]    ;# dcell channel landings, row y
+set ylc [expr {$dcv - ($Y0 - 0.52)}]    ;# dcell track-side landings, row y
 # ring.sp's reset nets per stage: rlp rhpb rln rhnb
 proc dc_reset {s} {
     if {$s <= 3} { return {vss rstb rst vdda} }
@@ -268,7 +288,7 @@ proc slot_x {k} {
     return [expr {$::XL + (8.5 - $k)*$::P}]
 }
 
-# channel terminals: net -> {row x kind}, kind c (dcell, Metal2) or b (dbuf, Metal4)
+# track terminals: net -> {row x kind}, kind c (dcell, Metal2) or b (dbuf, Metal4)
 array set term {}
 proc addterm {net row x kind} { lappend ::term($net) [list $row $x $kind] }
 
@@ -286,9 +306,9 @@ foreach s {0 1 2 3 4 5 6 7 8} {
     addterm dob$s $r [expr {$X+[col 11]}] b
     addterm dob$s [row_of $k1] [expr {$X1+[col 11]}] c
     # buffer output pairs: own drains, feed-forward inputs four stages on
-    addterm boa$s $r [expr {$X+[col 0]}] b
+    addterm boa$s $r [expr {$X+[col 4]}] b
     addterm boa$s [row_of $k4] [expr {$X4+[col 3]}] c
-    addterm bob$s $r [expr {$X+[col 12]}] b
+    addterm bob$s $r [expr {$X+[col 8]}] b
     addterm bob$s [row_of $k4] [expr {$X4+[col 9]}] c
     # reset-low gates on rst
     lassign [dc_reset $s] rlp rhpb rln rhnb
@@ -301,26 +321,10 @@ foreach s {0 1 2 3 4 5 6 7 8} {
     if {[lindex $rl 1] eq "rst"} { addterm rst $r [expr {$X+[col 9]}] b }
 }
 
-# nets that join the two rows pass beyond the loop's left or right end on
-# Metal4; rst joins there too. Columns of those verticals:
-set xwl {}; for {set i 0} {$i < 10} {incr i} { lappend xwl [expr {$XL - 0.55 - $i*$WP}] }
-set xwr {}; for {set i 0} {$i < 6} {incr i} { lappend xwr [expr {$XL + 5*$P - 0.05 + $i*$WP}] }
-set wrap {}
-foreach net [lsort [array names term]] {
-    set rows {}; foreach t $term($net) { lappend rows [lindex $t 0] }
-    if {[llength [lsort -unique $rows]] < 2} continue
-    # the loop passes the left end between positions 8 and 0
-    set ks {}
-    foreach t $term($net) { if {[lindex $t 0] == 1} { lappend ks [lindex $t 1] } }
-    set left [expr {$net eq "rst" || [tcl::mathfunc::min {*}$ks] < $XL + 2*$P}]
-    if {$left} { set x [lindex $xwl 0]; set xwl [lrange $xwl 1 end]
-    } else { set x [lindex $xwr 0]; set xwr [lrange $xwr 1 end] }
-    lappend wrap $net $x
-    addterm $net 1 $x w
-    addterm $net -1 $x w
-}
-
-# left-edge track assignment in each row's channel
+# nets that join the two rows cross the rows' dcells on a Metal4 column
+# inside the core, between their terminals in the two rows; rst joins the
+# same way. A column keeps 0.41 um from the Metal4 stubs of dbuf
+# landings that reach deeper than its own tracks, and from the others.
 proc tracks {row} {
     set iv {}
     foreach net [array names ::term] {
@@ -339,16 +343,95 @@ proc tracks {row} {
     }
     return [list [llength $ends] $out]
 }
+# track t of a row lies ytrack(t) from the centre line
+set ylo 1.6
+proc ytrack {t} {
+    if {[info exists ::env(RING_TORDER)]} { return [expr {$::ytop - $t*$::TP}] }
+    return [expr {$::ylo + $t*$::TP}]
+}
+array set base [array get term]
+set joins {}
+foreach net [lsort [array names term]] {
+    set rows {}; foreach t $term($net) { lappend rows [lindex $t 0] }
+    if {[llength [lsort -unique $rows]] == 2} { lappend joins $net }
+}
+# fixed Metal4: the pd and rstb columns at the left end
+set fixed [list [expr {$XL - 0.55}] [expr {$XL - 0.96}]]
+set ::WSEP [expr {[info exists ::env(RING_WSEP)] ? $::env(RING_WSEP) : 0.0}]
+array set wx {}
+for {set pass 0} {$pass < 40} {incr pass} {
+    array unset term; array set term [array get base]
+    foreach net $joins {
+        if {[info exists wx($net)]} { addterm $net 1 $wx($net) w; addterm $net -1 $wx($net) w }
+    }
+    set ntp 0
+    foreach r {1 -1} {
+        lassign [tracks $r] n asg
+        foreach {net t a b} $asg { set tk($net,$r) $t }
+        set ntp [expr {max($ntp, $n)}]
+    }
+    set ytop [expr {$ylo + ($ntp-1)*$TP}]
+    set moved 0
+    foreach net $joins {
+        foreach r {1 -1} {
+            set xs {}
+            foreach t $base($net) { if {[lindex $t 0] == $r} { lappend xs [lindex $t 1] } }
+            set lo($r) [tcl::mathfunc::min {*}$xs]; set hi($r) [tcl::mathfunc::max {*}$xs]
+        }
+        # Metal4 that this net's column must clear
+        if {![info exists seen($net)]} { set seen($net) {} }
+        set busy [concat $fixed $seen($net)]
+        foreach {n2 x2} [array get wx] { if {$n2 ne $net} { lappend busy $x2 } }
+        set own {}
+        foreach {n2 x2} [array get wx] { if {$n2 ne $net} { lappend busy $x2 } }
+        foreach n2 [array names base] {
+            foreach t $base($n2) {
+                lassign $t r x kind
+                if {$kind ne "b"} continue
+                if {$n2 eq $net} { lappend own $x; continue }
+                if {![info exists tk($net,$r)] || ![info exists tk($n2,$r)] || [ytrack $tk($n2,$r)] < [ytrack $tk($net,$r)] + 0.50} {
+                    lappend busy $x; lappend seen($net) $x
+                }
+            }
+        }
+        # other row-joining columns are kept 1 um off where possible:
+        # they run side by side across both dcells
+        set best ""; set cost 1e9
+        for {set x [expr {$XL - 0.5}]} {$x < $XL + 5*$P} {set x [expr {$x + 0.05}]} {
+            set ok 1
+            foreach b $busy { if {abs($x - $b) < 0.43} { set ok 0; break } }
+            foreach {n2 x2} [array get wx] {
+                if {$n2 ne $net && abs($x - $x2) < $::WSEP} { set ok 0; break }
+            }
+            foreach b $own { if {abs($x - $b) > 0.01 && abs($x - $b) < 0.43} { set ok 0; break } }
+            if {!$ok} continue
+            set c 0
+            foreach r {1 -1} { set c [expr {$c + max(0, $lo($r) - $x) + max(0, $x - $hi($r))}] }
+            if {$c < $cost - 1e-6} { set cost $c; set best $x }
+        }
+        if {$best eq ""} { error "no Metal4 column for $net" }
+        if {![info exists wx($net)] || abs($wx($net) - $best) > 1e-6} { set wx($net) $best; incr moved }
+    }
+    if {!$moved} break
+}
+if {$moved} { error "row-joining columns did not settle" }
+set wrap {}
+foreach net $joins { lappend wrap $net $wx($net) }
+puts "row-joining columns: $wrap"
 lassign [tracks 1] nt_top asg_top
 lassign [tracks -1] nt_bot asg_bot
 set nt [expr {max($nt_top, $nt_bot)}]
-set ytop [expr {$ylc + ($nt-1)*$TP}]
-# the dbuf's landings clear the top track's Metal2 stubs by 0.21
-set Yb [expr {$ytop + 0.145 + 0.21 - ($Y0 - 0.52 - 0.145)}]
-puts "channel tracks $nt (top $nt_top, bottom $nt_bot), dbuf origin $Yb"
+# tracks run over the dcell from 1.6 um off the centre line (clear of
+# its pMOS-side Metal2 pads) toward the dbuf; the dbuf sits on the
+# dcell's vss rail or, with more tracks, far enough out that its
+# landings' Metal3 clears the last track
+set ylo 1.6
+set ytop [expr {$ylo + ($nt-1)*$TP}]
+set Yb [expr {max($dcv - 0.30, $ytop + 0.145 + 0.21 - ($Y0 - 0.52 - 0.145))}]
+puts "tracks $nt (top $nt_top, bottom $nt_bot), dbuf origin $Yb"
 
 # ---------------------------------------------------------------------
-# cells: upper row dcell flipped below its channel and dbuf above it,
+# cells: upper row dcell flipped, its vss rail toward the dbuf above it;
 # the lower row its mirror image about y = 0
 # ---------------------------------------------------------------------
 proc place {cell X Y flip} {
@@ -366,10 +449,18 @@ foreach {r xa xb} [list 1 [slot_x 0] [expr {[slot_x 4]+$P}] -1 [slot_x 8] [expr 
         place ddum_c $X [expr {$r*$dcv}] [expr {$r == 1}]
         place ddum_b $X [expr {$r*$Yb}] [expr {$r == -1}]
     }
+    # the dcell and dbuf vss rails joined into one where they are too close
+    # to stand apart; farther apart, nothing lies between them under the
+    # tracks (a Metal1 plane there adds to every track)
+    if {$Yb > $dcv - 0.30 + 1e-6 && $Yb < $dcv + 0.30} {
+        set ya [expr {$r*($dcv - 0.30)}]; set yb [expr {$r*($Yb + 0.30)}]
+        R ptap [expr {$xa - 2.33}] [expr {min($ya,$yb)}] [expr {$xb + 1.97}] [expr {max($ya,$yb)}]
+        R m1 [expr {$xa - 2.33}] [expr {min($ya,$yb)}] [expr {$xb + 1.97}] [expr {max($ya,$yb)}]
+    }
 }
 
 # ---------------------------------------------------------------------
-# channel wiring
+# track wiring
 # ---------------------------------------------------------------------
 set ::ox 0; set ::fy 1; set ::oy 0
 proc vwire {layer x y1 y2} {
@@ -379,13 +470,23 @@ proc via {v x y} { R $v [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr
 set ylb [expr {$Yb + $Y0 - 0.52}]
 foreach {row asg} [list 1 $asg_top -1 $asg_bot] {
     foreach {net t a b} $asg {
-        set y [expr {$row*($ylc + $t*$TP)}]
+        set y [expr {$row*[ytrack $t]}]
+        # at least 0.72 um long (Metal3 minimum area)
+        if {$b - $a < 0.72} { set m [expr {($a+$b)/2}]; set a [expr {$m-0.36}]; set b [expr {$m+0.36}] }
         R m3 $a [expr {$y-0.10}] $b [expr {$y+0.10}]
         foreach tm $term($net) {
             lassign $tm r x kind
             if {$r != $row} continue
             if {$kind eq "c"} { vwire m2 $x [expr {$row*$ylc}] $y; via v2 $x $y }
-            if {$kind eq "b"} { vwire m4 $x [expr {$row*$ylb}] $y; via v3 $x $y }
+            if {$kind eq "b"} {
+                if {$net eq "rst"} {
+                    # the dbuf's reset-gate landings stop at Metal2
+                    set y1 [expr {$row*($ylb-0.145)}]; set y2 [expr {$row*($ylb+0.60)}]
+                    foreach m {m3 m4} { R $m [expr {$x-0.10}] [expr {min($y1,$y2)}] [expr {$x+0.10}] [expr {max($y1,$y2)}] }
+                    via v2 $x [expr {$row*$ylb}]; via v3 $x [expr {$row*$ylb}]
+                }
+                vwire m4 $x [expr {$row*$ylb}] $y; via v3 $x $y
+            }
             if {$kind eq "w"} { via v3 $x $y }
         }
         set ytrk($net,$row) $y
@@ -439,10 +540,11 @@ foreach s {0 1 2 3 4 5 6 7 8} {
     tie_high 5 $db_y2 [lindex $q 1] $ydb_rstb
     tie_high 7 $db_y2 [lindex $q 3] $ydb_rstb
     # the buffer's outputs leave on Metal4 to the core's edge: rail A
-    # from its oa track at column 5, rail B from ob at column 7
+    # from its oa track at column 10, rail B from ob at column 2, clear
+    # of the reset ties' Metal2 at columns 5 and 7
     set edge [expr {$db_y2 + 1.75}]
-    foreach {c yt name} [list 5 [expr {$db_y2+0.11}] [expr {$f ? "b_p$s" : "b_n$s"}] \
-                             7 [expr {$db_y2+0.93}] [expr {$f ? "b_n$s" : "b_p$s"}]] {
+    foreach {c yt name} [list 10 [expr {$db_y2+0.11}] [expr {$f ? "b_p$s" : "b_n$s"}] \
+                             2 [expr {$db_y2+0.93}] [expr {$f ? "b_n$s" : "b_p$s"}]] {
         R v3 [expr {[col $c]-0.10}] [expr {$yt-0.10}] [expr {[col $c]+0.10}] [expr {$yt+0.10}]
         R m4 [expr {[col $c]-0.10}] [expr {$yt-0.145}] [expr {[col $c]+0.10}] $edge
         label_at $name m4 [col $c] [expr {$edge-0.10}]
@@ -451,11 +553,12 @@ foreach s {0 1 2 3 4 5 6 7 8} {
 set ::ox 0; set ::fy 1; set ::oy 0
 
 # ---------------------------------------------------------------------
-# lines along each row: pd and rstb on Metal3, vss and vdda rails on
+# lines along each row: pd and rstb on Metal3 (the dbufs' pd on
+# Metal5, over their pd tracks), vss and vdda rails on
 # Metal1, all joined beyond the left end (pd, rstb on Metal4 columns,
 # vss and vdda on Metal2 columns over the rails' Metal1 extensions)
 # ---------------------------------------------------------------------
-set xl0 [expr {[lindex $xwl 0]}]
+set xl0 [expr {$XL - 0.55}]
 set xpd $xl0; set xrstb [expr {$xl0 - $G}]
 set xvss [expr {$xl0 - 2*$G}]; set xvdd [expr {$xl0 - 3*$G}]
 set xend [expr {[slot_x 4] + $P}]
@@ -464,9 +567,9 @@ set yrb_c [expr {$dcv - $ydc_rstb}]
 set ypd_b [expr {$Yb + $db_y2 + 0.52}]
 set yrb_b [expr {$Yb + $ydb_rstb}]
 foreach r {1 -1} {
-    foreach {y x} [list $ypd_c $xpd $ypd_b $xpd $yrb_c $xrstb $yrb_b $xrstb] {
-        R m3 [expr {$x-0.145}] [expr {$r*$y-0.10}] [expr {$xend-0.50}] [expr {$r*$y+0.10}]
-        via v3 $x [expr {$r*$y}]
+    foreach {y x m} [list $ypd_c $xpd m3 $ypd_b $xpd m5 $yrb_c $xrstb m3 $yrb_b $xrstb m3] {
+        R $m [expr {$x-0.145}] [expr {$r*$y-0.10}] [expr {$xend-0.50}] [expr {$r*$y+0.10}]
+        via [expr {$m eq "m5" ? "v4" : "v3"}] $x [expr {$r*$y}]
     }
 }
 vwire m4 $xpd [expr {-$ypd_b}] $ypd_b
