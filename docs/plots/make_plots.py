@@ -50,7 +50,7 @@ def find_records(run):
 
 def worst_by_state(folder):
     """The worst_ts_error_lsb column of the model's state table, from the run's log."""
-    for name in ("run.log", "post.log"):
+    for name in ("command.log", "run.log"):
         path = folder / name
         if path.exists():
             lines = path.read_text().splitlines()
