@@ -54,16 +54,12 @@ def test_missing_figure_fails(tmp_path):
     assert make_plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "out")]) == 1
 
 
-def test_garbled_table_fails(tmp_path):
-    table = [HEAD] + [f"{s:5d}  30.00  +0.0000  31.00  +0.0000  x.xx" for s in range(18)]
-    write_run(tmp_path / "run", table=table)
-    records = make_plots.find_records(tmp_path / "run")
-    with pytest.raises(make_plots.PlotError):
-        make_plots.worst_by_state(records["tt"][1])
+GARBLED = [HEAD] + [f"{s:5d}  30.00  +0.0000  31.00  +0.0000  x.xx" for s in range(18)]
+SHORT = [HEAD] + [f"{s:5d}  30.00  +0.0000  31.00  +0.0000  0.5" for s in range(17)]
 
 
-def test_short_table_fails(tmp_path):
-    table = [HEAD] + [f"{s:5d}  30.00  +0.0000  31.00  +0.0000  0.5" for s in range(17)]
+@pytest.mark.parametrize("table", [GARBLED, SHORT], ids=["garbled", "short"])
+def test_bad_table_fails(tmp_path, table):
     write_run(tmp_path / "run", table=table)
     records = make_plots.find_records(tmp_path / "run")
     with pytest.raises(make_plots.PlotError):
