@@ -31,25 +31,26 @@ schematic cells (the `model` rows, from `signoff sim` runs of the `model` bench)
 (`layout/ring.tcl`, `signoff/ring_core.toml`: DRC and LVS pass, bare-core LSB 48.2 ps at ss, 32.0 x 24.0 um)
 extracts to an LSB of 53.3 ps at ss and 33.1 ps at tt in the ring bench, over the 50 ps row at ss, so
 the converter's benches still run the schematic ring (`docs/notes/ring-layout-extraction.md`).
-Unless a row says otherwise, the run is the whole `.ci/run` on a clean clone of commit e08e5ec
-(2026-12-22), which ended SIGNOFF OPEN with every failed item on the pending list.
+Unless a row says otherwise, the run is the whole `.ci/run` on a clean clone of commit dc2a252
+(2026-12-22). The datasheet (`docs/datasheet.md`) gives every figure at every corner.
 
 The table gives each row of the specification with its figure from that run.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| timestamp error, typical (`ts_error_typ`) | within 1.5 LSB | 1.11 LSB worst (1.05 wake 1, 1.11 wake 2) | tt | `tdc` | schematic, logic in d_cosim |
-| timestamp error, every corner (`ts_error`) | within 1.5 LSB | 1.11 LSB worst in 9 of 10 runs; fs wake 2 gave no value (a bank sample failed the ring check) | all | `tdc` | schematic, logic in d_cosim |
-| fine LSB (`lsb`) | at most 50 ps | 41.3 ps worst (ss, 85 C); 16.2 ps best | all, -40 and 85 C | `ring` | schematic |
-| fine LSB, stretch (`lsb_stretch`) | at most 30 ps | 25.5 ps | tt | `ring` | schematic |
+| timestamp error, typical (`ts_error_typ`) | within 1.5 LSB | 1.09 LSB worst (1.05 wake 1, 1.09 wake 2) | tt | `tdc` | schematic, logic in d_cosim |
+| timestamp error, every corner (`ts_error`) | within 1.5 LSB | 1.15 LSB worst (fs wake 2), every corner and wake | all | `tdc` | schematic, logic in d_cosim |
+| fine LSB (`lsb`) | at most 50 ps | 41.3 ps worst (ss, 85 C); 16.2 ps best; the drawn core extracts at 53.3 ps at ss (pending, ring_extracted) | all, -40 and 85 C | `ring` | schematic; extracted in the ring bench by hand |
+| fine LSB, stretch (`lsb_stretch`) | at most 30 ps | 25.5 ps (33.1 ps with the extracted core) | tt | `ring` | schematic |
 | start-up (`startup`) | at most 3 ns | 1.07 ns worst (ss, 85 C) | all, -40 and 85 C | `ring`, after 10 us asleep | schematic |
-| DNL (`dnl`) | at most 0.8 LSB | 0.30 LSB worst of 20 mismatch runs each | tt, ss | `ring`, fixed-seed mismatch | schematic |
-| coarse margin (own rows) | at least 1.5 states | 1.65 (fs, -40 C); 1.56 over the tt and ss mismatch samples | all | `ring` | schematic |
-| active power (`active_power`) | at most 7 mW | 8.09 mW (6.28 analog + 1.80 logic): missed | tt | `tdc` | schematic + Liberty |
-| power-down current (`pd_current`) | at most 2 uA | 0.548 uA (0.033 VDDA + 0.515 logic leakage) | tt | `standby` | schematic + Liberty |
+| DNL (`dnl`) | at most 0.8 LSB | 0.39 LSB worst of 20 mismatch runs each | tt, ss | `ring`, fixed-seed mismatch | schematic |
+| coarse margin (own rows) | at least 1.5 states | 1.65 (fs, -40 C); 1.48 over the tt mismatch samples (missed, pending) | all | `ring` | schematic |
+| active power (`active_power`) | at most 7 mW | 8.06 mW (6.29 analog + 1.76 logic): missed | tt | `tdc` | schematic + Liberty |
+| power-down current (`pd_current`) | at most 2 uA | 0.547 uA (0.036 VDDA + 0.512 logic leakage) | tt | `standby` | schematic + Liberty |
 | model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | 4.13 % worst (sf), 3.42 % at tt; 0.500 LSB worst; jitter estimated from .noise | all | `model` | model from schematic cells |
 | logic bench (`logic_bench`, `logic_reset`) | 0 | 0 failed checks; 0 unknowns | | `logic` (Icarus) | RTL |
-| logic flow (`flow_setup`, `flow_hold`, `flow_routed`) | slack at least 0, 0 violations | setup +0.06 ns (openb), hold +0.06 ns, 0 DRC and antenna violations; 70,277 um2 of cells | slow and fast Liberty, 5% derate | `flow` (`make flow`, 2026-12-22 20:45, 12.5 CPU minutes) | routed layout, stock OpenROAD flow |
+| logic flow (`flow_setup`, `flow_hold`, `flow_routed`) | slack at least 0, 0 violations | setup +0.05 ns, hold +0.05 ns, 0 DRC and antenna violations; 70,183 um2 of cells | slow and fast Liberty, 5% derate | `flow` | routed layout, stock OpenROAD flow |
+| planted faults | caught | the vote window (logic bench), the unclamped latch output (`pd_clamp`), the feed-forward from the cell's own output (`model_lsb`), the uncrossed pair (LVS, `signoff/ring_core.toml`) | | | |
 
 Each block's supply current at tt (`make supply`, schematic, no hit) is in `docs/records/supply-tt.txt`:
 ring 4.56 mW, bank latches 0.88 mW, prescaler 0.48 mW, tap loads 0.25 mW, the rest 0.22 mW.
@@ -93,8 +94,9 @@ The table lists where each part lives.
 
 ## 4. Run times
 
-The whole `.ci/run` on a clean clone of commit e08e5ec took 2894 s (48 minutes) of wall time on
-this 8-core machine, with an empty HOME (2026-12-22). Its CPU time was not recorded; the previous
-whole run took about 265 CPU minutes. Both are over the 30-minute and 200-CPU-minute aims
-(`signoff/pending`, r13). One `tdc` run takes 15 to 22 CPU minutes (`docs/notes/tdc-simulation-time.md`);
-one `ring` run about 1.6 CPU minutes; one `model` run 79 to 107 CPU seconds.
+The whole `.ci/run` on a clean clone of commit 57aaf33 took 33.5 minutes of wall time and 156 CPU
+minutes on this 8-core machine, with an empty HOME (2026-12-22); the run of commit dc2a252 is in
+the pending list's r13 row. The 30-minute aim is missed; the 200 CPU minutes that a 2-core machine
+needs to finish within CI's 120 minutes are met. One `tdc` run takes about 5 (ss) to 13 (ff)
+minutes with eight running at once, one `ring` run about 1.6 CPU minutes, one `model` run 84 to 104
+CPU seconds, the logic's flow about 12 CPU minutes.

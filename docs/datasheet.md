@@ -55,18 +55,133 @@ a stamped hit, or a second edge while armed adds one to `MISS`. A `HIT` that is 
 
 ## 4. Characteristics
 
-The figures below come from the runs named beside them. Only the ring core is drawn
-(`docs/ring-layout.png`, 32.0 x 24.0 um); with its extraction in place the ring bench gives an LSB
-of 53.3 ps at ss 85 C and 33.1 ps at tt, over the 50 ps limit at ss (`docs/notes/ring-layout-extraction.md`,
-signoff sim of the ring bench at ss and tt, nominal runs). Every other figure is from
-the schematic (xschem cells with estimated wire loads, hand-written SPICE above them, the logic in
-Icarus through d_cosim) unless it says otherwise.
+The converter's figures come from one whole sign-off run on a clean clone (`.ci/run`, commit
+dc2a252, 2026-12-22), unless a table names another run. Every analog figure in it is from the
+schematic (xschem cells with estimated wire loads, hand-written SPICE above them, the logic in Icarus
+through d_cosim, the logic's power by Liberty with the run's own activity). The drawn ring core is
+described in 4.5; it is not yet in the converter's benches. The corners are tt (1.20 V, 27 C), ss
+(1.08 V, 85 C, wcs passives), ff (1.32 V, -40 C, bcs passives), sf (1.08 V, -40 C) and fs (1.08 V,
+85 C).
 
-The whole sign-off run on a clean clone (schematic) gave: timestamp error 1.03 to 1.10 LSB in every
-run that completed, at all five corners; fine LSB 41.3 ps at ss 85 C, 25.5 ps at tt, 16.2 ps at ff
--40 C; start-up at most 1.07 ns (ss); worst DNL 0.35 LSB over 20 mismatch samples at ss; coarse
-margin at least 1.5 states; active power 8.0 mW at tt (6.23 analog, 1.77 logic by Liberty), over the
-7 mW limit; power-down current 0.54 uA at tt. The per-corner tables follow in a later revision.
+### 4.1 Timestamp error
+
+Each run of the `tdc` bench stamps four hits stepped across two reference periods, after a miss
+pulse before `READY` and one in the dead time; wake 2 follows an earlier short wake and sleep. The
+table gives the largest error magnitude over the run's four stamps, with no fitted offset (the
+figure adds one LSB to the part of the error that is not quantisation, where that is larger), and
+the bank-B timing margins that the bench prints.
+
+| corner | wake | error, LSB (limit 1.5) | raw error, LSB | stamps, misses | bank B, capture to first change, ns | bank B open before close, ns |
+|---|---|---:|---:|---|---:|---:|
+| tt | 1 | 1.05 | 0.54 | 4, 2 | 1.04 | 1.07 |
+| tt | 2 | 1.09 | 0.47 | 4, 3 | 1.04 | 1.06 |
+| ss | 1 | 1.09 | 0.78 | 4, 2 | 1.67 | 0.56 |
+| ss | 2 | 1.10 | 0.64 | 4, 3 | 1.67 | 0.56 |
+| ff | 1 | 1.01 | 0.36 | 4, 2 | 0.69 | 1.37 |
+| ff | 2 | 1.06 | 0.59 | 4, 3 | 0.68 | 1.03 |
+| sf | 1 | 1.09 | 0.83 | 4, 2 | 1.45 | 0.70 |
+| sf | 2 | 1.10 | 0.80 | 4, 3 | 1.46 | 0.70 |
+| fs | 1 | 1.02 | 0.49 | 4, 2 | 1.46 | 0.66 |
+| fs | 2 | 1.15 | 0.41 | 4, 3 | 1.46 | 0.66 |
+
+The model (4.4) gives the timestamp error over every hit phase from the state widths, 1.01 LSB at
+worst at every corner (`docs/plots/ts-error-state.png`).
+
+### 4.2 Ring
+
+The `ring` bench wakes the core after 10 us asleep, with both banks transparent, then holds bank A.
+The table gives the LSB, the start-up time from `EN` to the fundamental mode, the DNL of the nominal
+run and the coarse margin (the distance from each Johnson change zone to the logic's switch points,
+less a 1.1-state allowance for the Johnson latches' aperture).
+
+| corner | temperature | LSB, ps (limit 50) | start-up, ns (limit 3) | DNL, LSB | coarse margin, states (at least 1.5) |
+|---|---|---:|---:|---:|---:|
+| tt | -40 / 27 / 85 C | 24.92 / 25.53 / 25.84 | 0.66 / 0.67 / 0.68 | 0.017 at most | 1.99 / 1.92 / 1.97 |
+| ss | -40 / 85 C | 41.17 / 41.33 | 1.06 / 1.07 | 0.011 | 2.09 / 2.01 |
+| ff | -40 / 85 C | 16.15 / 17.22 | 0.44 / 0.47 | 0.022 | 2.23 / 2.16 |
+| sf | -40 / 85 C | 29.50 / 29.48 | 0.79 / 0.79 | 0.016 | 2.53 / 2.74 |
+| fs | -40 / 85 C | 33.64 / 33.49 | 0.86 / 0.87 | 0.017 | 1.65 / 1.70 |
+
+Over the 20 fixed-seed mismatch samples at tt and at ss, the worst DNL is 0.34 and 0.39 LSB (limit
+0.8) and the least coarse margin 1.48 and 1.51 states; the tt figure is under the project's 1.5
+states and is listed as pending. The same 20 samples at sf and ff run outside CI (`make
+ring-mismatch`, `docs/records/`): at sf five samples fall under 1.5 states (least -0.94), because
+the prescaler's copy of the Johnson count changes up to a whole half cycle late
+(`docs/notes/jl-zone-sf-mismatch.md`); at ff 19 samples give 1.72 to 2.55 states and one has no
+operating point. The crossings of the ranges (ss at -40 C, ff at 85 C and 1.08 V, ss devices
+against bcs passives) meet the ring, latch and prescaler rows (`make crossings`, `docs/records/`).
+
+### 4.3 Power
+
+Active power is taken over the `tdc` bench's four stamps and two misses (60 to 216 ns), about 27
+hits/us: the analog supply from the transient, the logic from Liberty with the same run's
+activity.
+
+| corner | wake | analog, mW | logic, mW | total, mW |
+|---|---|---:|---:|---:|
+| tt | 1 | 6.29 | 1.75 | 8.03 |
+| tt | 2 | 6.29 | 1.76 | 8.06 |
+
+The specification's 7 mW at tt is not met, and the row is pending. The logic draws 0.449 mW with no
+hits and 38.0 pJ a hit (`make logic-power`, typical Liberty), against the plan's 0.3 mW and 15 pJ.
+Each block's share at tt comes from the `supply` bench (`make supply`, no hit,
+`docs/records/supply-tt.txt`).
+
+| block | mW |
+|---|---:|
+| ring (nine cells and nine buffers) | 4.56 |
+| bank latches, A and B | 0.51 + 0.38 |
+| prescaler | 0.48 |
+| tap loads | 0.25 |
+| Johnson latches | 0.11 |
+| receivers, gate drivers, clock buffers, logic inputs, enable buffer | 0.08 |
+
+In power-down at tt, with REFCLK and HIT toggling, the `standby` bench gives 0.547 uA (0.036 uA
+from the analog supply and 0.512 uA of logic leakage by Liberty) against 2 uA, and no latch output
+above 0.1 V.
+
+### 4.4 Ring model
+
+The model's figures at every corner are in section 6. Its LSB lies within 0.5 % (ss) to 4.1 % (sf)
+of the ring simulated in the same run, against 10 %, and its single-shot precision over 100 ns is
+0.50 LSB at every corner, against 0.7 LSB, set by quantisation; the jitter in it is an estimate from
+`.noise`. Both come from schematic cells until the drawn ring meets its LSB.
+
+![LSB against corner](plots/lsb-corner.png)
+
+![State widths at tt](plots/state-widths.png)
+
+![Timestamp error against the hit's state](plots/ts-error-state.png)
+
+### 4.5 Drawn ring core
+
+The ring core (nine `dcell`, nine `dbuf`) is drawn by `layout/ring.tcl` on a closed loop in the
+order 0 4 8 3 7 2 6 1 5, 32.0 x 24.0 um, and passes the kit's DRC and LVS (`signoff run
+signoff/ring_core.toml`). Extracted with capacitance only, the bare core runs at 48.2 ps at ss,
+29.8 ps at tt and 18.8 ps at ff. In the converter's ring bench, with its banks, taps and prescaler,
+the extracted core gives 53.3 ps at ss 85 C and 33.1 ps at tt (extraction ratio 1.29 and 1.30),
+over the 50 ps limit at ss, so the converter's benches still simulate the schematic ring
+(`docs/notes/ring-layout-extraction.md`).
+
+![Ring core layout](ring-layout.png)
+
+### 4.6 Logic
+
+The conversion logic (`rtl/conv_ctrl.sv`) goes through the kit's stock OpenROAD flow (`make flow`)
+with a 4 ns `rclk`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with
+a 5 % derate.
+
+| figure | value |
+|---|---:|
+| worst setup slack, ns | +0.05 |
+| worst hold slack, ns | +0.05 |
+| routing violations (DRC and antenna) | 0 |
+| cell area, um2 (plan: at most 15,000) | 70,183 |
+| utilisation, % | 55 |
+| registers | 408 |
+
+The self-checking logic bench passes 19,856 checks over 2,931 hits with no failure, and no output
+is unknown after reset; `READY` rises at most 45.5 ns after `EN`.
 
 ## 5. Power-down and wake
 
@@ -130,7 +245,7 @@ schematic cells, 2026-12-22) at the five corners: tt (1.2 V, 27 C), ss (1.08 V, 
 The feed-forward leads by 0.6 to 0.75 t_d, not the 1.5 t_d of the design budget, because the
 loaded buffer's Delta is 2.2 to 2.4 t_d. The ring still runs 1.28 times faster at tt than with no
 lead. The precision is set by quantisation (at most 0.5 LSB for an interval that ends mid-state),
-and the estimated jitter adds little. No extracted netlist exists yet. When `dcell`, `dbuf` and
+and the estimated jitter adds little. The drawn cells are not in the converter's configuration yet (4.5). When `dcell`, `dbuf` and
 the latch and tap cells get `layout` keys, the bench characterises their extracted netlists with
 the same code. When the ring core is listed as the cell `ring` in the bench's `cell` list, the
 bench simulates it in place of `spice/ring.sp` and adds its wiring, beyond the cells' own port
