@@ -122,35 +122,23 @@ def test_missing_file_fails(tmp_path, name):
     assert_fails(run(tmp_path, missing=(name,)))
 
 
-def test_missing_setup_section_fails(tmp_path):
-    text = case("finish.rpt").replace("finish report_checks -path_delay max\n", "finish report_other\n")
-    assert_fails(run(tmp_path, finish=text))
+# each case: the finish report with one line changed, which must fail
+FINISH_EDITS = {
+    "no setup section": ("finish report_checks -path_delay max\n", "finish report_other\n"),
+    "no hold section": ("finish report_checks -path_delay min\n", "finish report_other\n"),
+    "garbled slack": ("0.08   slack (MET)", "0.o8   slack (MET)"),
+    "slack against its verdict": ("-0.12   slack (VIOLATED)", " 0.12   slack (VIOLATED)"),
+    "a corner's power missing": ("Corner: fast", "Corner: typical"),
+    "power parts off their total": ("Total                  3.00e-04", "Total                  6.00e-04"),
+}
 
 
-def test_missing_hold_section_fails(tmp_path):
-    text = case("finish.rpt").replace("finish report_checks -path_delay min\n", "finish report_other\n")
-    assert_fails(run(tmp_path, finish=text))
-
-
-def test_garbled_slack_fails(tmp_path):
-    # a section whose slack line is unreadable
-    text = case("finish.rpt").replace("0.08   slack (MET)", "0.o8   slack (MET)")
-    assert_fails(run(tmp_path, finish=text))
-
-
-def test_slack_against_its_verdict_fails(tmp_path):
-    text = case("finish.rpt").replace("-0.12   slack (VIOLATED)", " 0.12   slack (VIOLATED)")
-    assert_fails(run(tmp_path, finish=text))
-
-
-def test_missing_corner_power_fails(tmp_path):
-    text = case("finish.rpt").replace("Corner: fast", "Corner: typical")
-    assert_fails(run(tmp_path, finish=text))
-
-
-def test_power_parts_off_fails(tmp_path):
-    text = case("finish.rpt").replace("Total                  3.00e-04", "Total                  6.00e-04")
-    assert_fails(run(tmp_path, finish=text))
+@pytest.mark.parametrize("edit", list(FINISH_EDITS), ids=list(FINISH_EDITS))
+def test_bad_finish_report_fails(tmp_path, edit):
+    old, new = FINISH_EDITS[edit]
+    text = case("finish.rpt")
+    assert old in text
+    assert_fails(run(tmp_path, finish=text.replace(old, new)))
 
 
 def test_drc_report_against_log_fails(tmp_path):
