@@ -522,23 +522,26 @@ proc tie_high {c y2 net yline} {
         R v2 [expr {[col $c]-0.10}] [expr {$yline-0.10}] [expr {[col $c]+0.10}] [expr {$yline+0.10}]
     }
 }
+# a cell's reset gates: q holds the low and high gates of rails A and B;
+# a low gate on vss is tied down at its column in low, a high gate at its
+# column in high, to vdda or to the rstb line
+proc reset_ties {q low high y2 yline} {
+    if {[lindex $q 0] eq "vss"} { tie_low [lindex $low 0] }
+    if {[lindex $q 2] eq "vss"} { tie_low [lindex $low 1] }
+    tie_high [lindex $high 0] $y2 [lindex $q 1] $yline
+    tie_high [lindex $high 1] $y2 [lindex $q 3] $yline
+}
 foreach s {0 1 2 3 4 5 6 7 8} {
     set k [pos_of $s]; set r [row_of $k]; set X [slot_x $k]
     set f [expr {$s in $flipped}]
     lassign [dc_reset $s] rlp rhpb rln rhnb
     if {$f} { set q [list $rln $rhnb $rlp $rhpb] } else { set q [list $rlp $rhpb $rln $rhnb] }
     inst $X $r dcell
-    if {[lindex $q 0] eq "vss"} { tie_low 5 }
-    if {[lindex $q 2] eq "vss"} { tie_low 7 }
-    tie_high 3 $dc_y2 [lindex $q 1] $ydc_rstb
-    tie_high 9 $dc_y2 [lindex $q 3] $ydc_rstb
+    reset_ties $q {5 7} {3 9} $dc_y2 $ydc_rstb
     lassign [db_reset $s] rlp rhpb rln rhnb
     if {$f} { set q [list $rlp $rhpb $rln $rhnb] } else { set q [list $rln $rhnb $rlp $rhpb] }
     inst $X $r dbuf
-    if {[lindex $q 0] eq "vss"} { tie_low 3 }
-    if {[lindex $q 2] eq "vss"} { tie_low 9 }
-    tie_high 5 $db_y2 [lindex $q 1] $ydb_rstb
-    tie_high 7 $db_y2 [lindex $q 3] $ydb_rstb
+    reset_ties $q {3 9} {5 7} $db_y2 $ydb_rstb
     # the buffer's outputs leave on Metal4 to the core's edge: rail A
     # from its oa track at column 10, rail B from ob at column 2, clear
     # of the reset ties' Metal2 at columns 5 and 7
