@@ -94,9 +94,9 @@ The table lists where each part lives.
 
 ## 4. Run times
 
-The whole `.ci/run` on a clean clone of commit 57aaf33 took 33.5 minutes of wall time and 156 CPU
-minutes on this 8-core machine, with an empty HOME (2026-12-22); the run of commit dc2a252 is in
-the pending list's r13 row. The 30-minute aim is missed; the 200 CPU minutes that a 2-core machine
-needs to finish within CI's 120 minutes are met. One `tdc` run takes about 5 (ss) to 13 (ff)
-minutes with eight running at once, one `ring` run about 1.6 CPU minutes, one `model` run 84 to 104
-CPU seconds, the logic's flow about 12 CPU minutes.
+The whole `.ci/run` on a clean clone of commit dc2a252 took 32.7 minutes of wall time and 151 CPU
+minutes on this 8-core machine, with an empty HOME (2026-12-22), and ended with exit status 0
+(birch_tick SIGNOFF OPEN, ring_core SIGNOFF PASS). The 30-minute aim is missed; the 200 CPU
+minutes that a 2-core machine needs to finish within CI's 120 minutes are met. One `tdc` run takes
+about 5 (ss) to 13 (ff) minutes with eight running at once, one `ring` run about 1.6 CPU minutes,
+one `model` run 84 to 104 CPU seconds, the logic's flow about 12 CPU minutes.
