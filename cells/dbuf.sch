@@ -26,7 +26,7 @@ the weak pd load speeds the rise
 and sets the power-down state} 160 345 0 0 0.2 0.2 {}
 T {reset devices as in dcell} 720 85 0 0 0.2 0.2 {}
 T {buffer delay must stay under 1.5 t_d
-so that the feed-forward keeps its lead} 500 345 0 0 0.2 0.2 {}
+so that the feed-forward keeps its advance} 500 345 0 0 0.2 0.2 {}
 T {wire to two latches, a tap
 and a feed-forward input} 960 225 0 0 0.2 0.2 {}
 T {wire to two latches, a tap

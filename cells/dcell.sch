@@ -22,7 +22,7 @@ T {on while pd low; static current only when the rail is low;
 25 ps LSB at tt, 41 ps at ss (schematic)} 250 70 0 0 0.2 0.2 {}
 T {reset devices minimum width, identical on both rails:
 the ring picks pull-down or pull-up per rail by tying the gates} 720 85 0 0 0.2 0.2 {}
-T {primary and feed-forward NMOS equal: the feed-forward edge leads by about 1.5 t_d,
+T {primary and feed-forward NMOS equal: the feed-forward edge is ahead by about 1.5 t_d,
 so an equal device gives a large eta for little gate load} 160 345 0 0 0.2 0.2 {}
 T {wire to the next cell
 (two pitches) and the buffer} 960 225 0 0 0.2 0.2 {}

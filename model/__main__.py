@@ -44,20 +44,20 @@ def model_bench():
 
 
 def model_figures(setting, each, distinct, typical, ring_run):
-    # first pass on the commonest stage sets the drivers' timing and the leads
+    # first pass on the commonest stage sets the drivers' timing and the advances
     guess = 1.5 * GUESS_T_D
     first = characterise.characterise(setting, [typical], GUESS_T_D, GUESS_DELTA, guess,
                                       guess * np.array(characterise.FIRST_POINTS), "first")[typical]
-    t_d, delta, lead = first.estimate()
-    found = characterise.characterise(setting, distinct, t_d, delta, lead,
-                                      lead + t_d * np.array(characterise.POINTS), "stage")
+    t_d, delta, advance = first.estimate()
+    found = characterise.characterise(setting, distinct, t_d, delta, advance,
+                                      advance + t_d * np.array(characterise.POINTS), "stage")
     fits = {where: found[where].fit() for where in distinct}
     stages = recurrence.Stages(*(np.array([fits[where][row] for where in each]) for row in range(3)))
     state = recurrence.solve(stages)
 
-    # jitter estimate on the commonest stage, rising edge nearest the ring's lead
+    # jitter estimate on the commonest stage, rising edge nearest the ring's advance
     chosen = found[typical]
-    point = int(np.argmin(np.abs(chosen.lead[:, 0] - fits[typical][3][0])))
+    point = int(np.argmin(np.abs(chosen.advance[:, 0] - fits[typical][3][0])))
     waves = spice.read_waves(setting.folder / f"stage{distinct.index(typical)}.txt")
     setting.run_all([("noise", noise.deck(typical, waves, chosen.crossing[2 * point]))], at_once=1)
     noise_text = (setting.folder / "noise.log").read_text()
@@ -86,7 +86,7 @@ def model_figures(setting, each, distinct, typical, ring_run):
         "t_d_zero_lead_ps": float(np.mean(fits[typical][4])) * 1e12,
         "eta": float(np.mean(stages.eta)),
         "delta_ps": float(np.mean(stages.delta)) * 1e12,
-        "lead_ps": float(np.mean(fits[typical][3])) * 1e12,
+        "advance_ps": float(np.mean(fits[typical][3])) * 1e12,
         "stage_jitter_estimate_fs": stage_jitter * 1e15,
         "jitter_100ns_estimate_ps": jitter * 1e12,
         "ssp_lsb": ssp,

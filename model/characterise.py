@@ -1,7 +1,7 @@
 # =====================================================================
 # characterise.py : dcell and dbuf delays, loaded as in the ring
 # =====================================================================
-"""t_d of dcell against the feed-forward lead, and Delta of dbuf, from one transient per
+"""t_d of dcell against the feed-forward advance, and Delta of dbuf, from one transient per
 kind of stage.
 
 The cell under test sits as in the ring. Its primary input comes from a dcell, its
@@ -9,14 +9,14 @@ feed-forward input from a dbuf behind another dcell, and each of those drivers i
 a source pair with its own feed-forward, so every input edge has the ring's shape. Its
 output drives the next dcell and its own dbuf; every dbuf drives two open latches, its tap
 load (or the two real taps and their clock buffers on stage 0) and the feed-forward input
-of a dcell. The feed-forward path's source moves from edge to edge, which steps the lead
+of a dcell. The feed-forward path's source moves from edge to edge, which steps the advance
 
-    lead = t(primary input) - t(feed-forward input)
+    advance = t(primary input) - t(feed-forward input)
 
 over the points, and both edge directions are taken at each point. A quadratic through
-t_d(lead) gives the tangent at the ring's own lead, lead* = 3 t_d(lead*) - Delta:
+t_d(advance) gives the tangent at the ring's own advance, advance* = 3 t_d(advance*) - Delta:
 
-    t_d = t_dmax - eta * lead,   eta = -t_d'(lead*),   t_dmax = t_d(lead*) + eta * lead*
+    t_d = t_dmax - eta * advance,   eta = -t_d'(advance*),   t_dmax = t_d(advance*) + eta * advance*
 """
 
 from dataclasses import dataclass, field
@@ -27,8 +27,8 @@ from . import FEED_BACK, STAGES, ModelError
 from . import spice
 
 RING = "ring"
-# leads of the characterisation: lead* plus these many t_d; in the first pass, which
-# only times the second, these many times the guessed lead*
+# advances of the characterisation: advance* plus these many t_d; in the first pass, which
+# only times the second, these many times the guessed advance*
 POINTS = (-0.6, -0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6)
 FIRST_POINTS = (0.0, 0.5, 1.0, 1.5, 2.0)
 
@@ -128,9 +128,9 @@ def buf(name, source, out):
     return f"x{name} {source}p {source}n {out}p {out}n 0 0 vdda 0 vdda vdda 0 dbuf\n"
 
 
-def fixture(where, t_d, delta, lead, targets):
-    """Deck body and the primary edge times, for the leads aimed at; the drivers' own
-    feed-forward leads and the loads' timing follow t_d, Delta and lead*."""
+def fixture(where, t_d, delta, advance, targets):
+    """Deck body and the primary edge times, for the advances aimed at; the drivers' own
+    feed-forward advances and the loads' timing follow t_d, Delta and advance*."""
     gap = max(0.4e-9, 12 * t_d)
     ramp = 1.2 * t_d
     count = 2 * len(targets)
@@ -142,13 +142,13 @@ def fixture(where, t_d, delta, lead, targets):
 
     body = ["vdda vdda 0 {vdd}"]
     body.append(pair("a", "ap", "an", primary, ramp))                        # cell i-1 primary
-    body.append(pair("af", "afp", "afn", shifted(primary, -lead), ramp))     # cell i-1 feed-forward
+    body.append(pair("af", "afp", "afn", shifted(primary, -advance), ramp))     # cell i-1 feed-forward
     body.append(pair("f", "fp", "fn", feed, ramp))                           # cell i-4 primary
-    body.append(pair("ff", "ffp", "ffn", shifted(feed, -lead), ramp))        # cell i-4 feed-forward
-    body.append(pair("tn", "tnp", "tnn", shifted(feed, t_d - lead), ramp))   # cell i-3 feed-forward
-    body.append(pair("nx", "nxp", "nxn", shifted(primary, 2 * t_d - lead), ramp))           # cell i+1
-    body.append(pair("m", "mp", "mn", shifted(primary, 2 * t_d + delta + lead), ramp))      # cell i+4
-    body.append(pair("sm", "smp", "smn", shifted(primary, t_d + delta + lead), ramp))       # cell i+3
+    body.append(pair("ff", "ffp", "ffn", shifted(feed, -advance), ramp))        # cell i-4 feed-forward
+    body.append(pair("tn", "tnp", "tnn", shifted(feed, t_d - advance), ramp))   # cell i-3 feed-forward
+    body.append(pair("nx", "nxp", "nxn", shifted(primary, 2 * t_d - advance), ramp))           # cell i+1
+    body.append(pair("m", "mp", "mn", shifted(primary, 2 * t_d + delta + advance), ramp))      # cell i+4
+    body.append(pair("sm", "smp", "smn", shifted(primary, t_d + delta + advance), ramp))       # cell i+3
 
     body.append(cell("s", "a", "af", "s") + buf("sb", "s", "sb") + buffer_loads("sb", "sb", where.taps[1])
                 + cell("sm", "sm", "sb", "smo"))
@@ -174,67 +174,67 @@ def fixture(where, t_d, delta, lead, targets):
 class Characterisation:
     """One kind of stage, per edge direction (0: p rail rising, 1: falling), in seconds."""
 
-    lead: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))    # at each point
+    advance: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))    # at each point
     t_d: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
     delta: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
     slope: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))   # V/s at the output crossing
     crossing: list = field(default_factory=list)                          # output crossing times
 
     def estimate(self, eta=0.3):
-        """(t_d, Delta, lead) of a ring of such stages, roughly, from a first pass whose
-        leads may lie anywhere. A line through the points of positive lead and delay gives
-        t_dmax and eta; with fewer than three such points, t_d at the lead nearest zero stands
+        """(t_d, Delta, advance) of a ring of such stages, roughly, from a first pass whose
+        advances may lie anywhere. A line through the points of positive advance and delay gives
+        t_dmax and eta; with fewer than three such points, t_d at the advance nearest zero stands
         for t_dmax and eta is taken as given. It only times the fixture of the next pass."""
         if self.t_d.ndim != 2 or self.t_d.shape[0] < 1 or not np.all(np.isfinite(self.delta)):
             raise ModelError("the first pass measured nothing")
-        lead, t_d = self.lead.ravel(), self.t_d.ravel()
-        usable = (lead >= 0) & (t_d > 0) & np.isfinite(t_d)
-        if np.count_nonzero(usable) >= 3 and np.ptp(lead[usable]) > 0:
-            slope, t_dmax = np.polyfit(lead[usable], t_d[usable], 1)
+        advance, t_d = self.advance.ravel(), self.t_d.ravel()
+        usable = (advance >= 0) & (t_d > 0) & np.isfinite(t_d)
+        if np.count_nonzero(usable) >= 3 and np.ptp(advance[usable]) > 0:
+            slope, t_dmax = np.polyfit(advance[usable], t_d[usable], 1)
             eta = min(max(-slope, 0.0), 0.9)
         else:
-            nearest = np.argmin(np.abs(self.lead), axis=0)
+            nearest = np.argmin(np.abs(self.advance), axis=0)
             t_dmax = float(np.mean(self.t_d[nearest, [0, 1]]))
         delta = float(np.median(self.delta))
         t_d = (t_dmax + eta * delta) / (1 + 3 * eta)
-        lead = 3 * t_d - delta
-        if not (t_dmax > 0 and delta > 0 and lead > 0):
+        advance = 3 * t_d - delta
+        if not (t_dmax > 0 and delta > 0 and advance > 0):
             raise ModelError(f"the first pass gives t_dmax {t_dmax * 1e12:.1f} ps and Delta "
-                             f"{delta * 1e12:.1f} ps, so the feed-forward would not lead")
-        return t_d, delta, lead
+                             f"{delta * 1e12:.1f} ps, so the feed-forward would not be ahead")
+        return t_d, delta, advance
 
     def fit(self):
-        """(t_dmax, eta, Delta, lead*, t_d at zero lead), each per direction."""
+        """(t_dmax, eta, Delta, advance*, t_d at zero advance), each per direction."""
         check(self)
         result = []
         for direction in (0, 1):
             # in ps, so that the polynomials are well scaled
-            lead, t_d, delta = (1e12 * getattr(self, name)[:, direction] for name in ("lead", "t_d", "delta"))
-            curve = np.polyfit(lead, t_d, 2)
-            line = np.polyfit(lead, delta, 1)
-            operating = ring_lead(curve, line, lead)
+            advance, t_d, delta = (1e12 * getattr(self, name)[:, direction] for name in ("advance", "t_d", "delta"))
+            curve = np.polyfit(advance, t_d, 2)
+            line = np.polyfit(advance, delta, 1)
+            operating = ring_advance(curve, line, advance)
             eta = -np.polyval(np.polyder(curve), operating)
             t_dmax = np.polyval(curve, operating) + eta * operating
             if not 0 <= eta < 1:
-                raise ModelError(f"eta {eta:.3f} at the ring's lead is outside [0, 1)")
+                raise ModelError(f"eta {eta:.3f} at the ring's advance is outside [0, 1)")
             result.append((t_dmax * 1e-12, eta, np.polyval(line, operating) * 1e-12, operating * 1e-12,
                            np.polyval(curve, 0.0) * 1e-12))
         return np.array(result).T
 
 
-def ring_lead(curve, line, lead):
-    """The lead at which a ring of such stages runs: lead = 3 t_d(lead) - Delta(lead)."""
+def ring_advance(curve, line, advance):
+    """The advance at which a ring of such stages runs: advance = 3 t_d(advance) - Delta(advance)."""
     balance = 3 * np.asarray(curve) - np.concatenate([[0.0], line]) - np.array([0.0, 1.0, 0.0])
     roots = [root.real for root in np.roots(balance) if abs(root.imag) < 1e-9]
-    inside = [root for root in roots if lead.min() <= root <= lead.max()]
+    inside = [root for root in roots if advance.min() <= root <= advance.max()]
     if len(inside) != 1:
-        raise ModelError(f"no single ring lead within the characterised leads "
-                         f"{lead.min():.1f} to {lead.max():.1f} ps")
+        raise ModelError(f"no single ring advance within the characterised advances "
+                         f"{advance.min():.1f} to {advance.max():.1f} ps")
     return inside[0]
 
 
 def check(found):
-    for name in ("lead", "t_d", "delta"):
+    for name in ("advance", "t_d", "delta"):
         value = getattr(found, name)
         if value.ndim != 2 or value.shape[1] != 2 or value.shape[0] < 3:
             raise ModelError(f"the characterisation has {value.shape} values of {name}; it needs three points "
@@ -243,8 +243,8 @@ def check(found):
             raise ModelError(f"the characterisation's {name} is not finite")
     if np.any(found.t_d <= 0) or np.any(found.delta <= 0):
         raise ModelError("a characterised delay is not positive")
-    if np.ptp(found.lead[:, 0]) <= 0 or np.ptp(found.lead[:, 1]) <= 0:
-        raise ModelError("the characterised leads do not vary")
+    if np.ptp(found.advance[:, 0]) <= 0 or np.ptp(found.advance[:, 1]) <= 0:
+        raise ModelError("the characterised advances do not vary")
 
 
 def measure(waves, primary):
@@ -260,7 +260,7 @@ def measure(waves, primary):
         return times, directions, difference
 
     found = {node: edges(node) for node in ("s", "tb", "o", "b")}
-    rows = {"lead": [], "t_d": [], "delta": [], "slope": [], "crossing": []}
+    rows = {"advance": [], "t_d": [], "delta": [], "slope": [], "crossing": []}
     for index, start in enumerate(primary):
         end = primary[index + 1] if index + 1 < len(primary) else time[-1]
         window_start = start - (primary[1] - primary[0]) / 2
@@ -272,25 +272,25 @@ def measure(waves, primary):
                 raise ModelError(f"{len(chosen)} crossings of {node} at edge {index}, not one")
             picked[node] = chosen[0]
         slope = np.interp(picked["o"] + np.array([-0.5e-12, 0.5e-12]), time, found["o"][2])
-        rows["lead"].append(picked["s"] - picked["tb"])
+        rows["advance"].append(picked["s"] - picked["tb"])
         rows["t_d"].append(picked["o"] - picked["s"])
         rows["delta"].append(picked["b"] - picked["o"])
         rows["slope"].append(abs(slope[1] - slope[0]) / 1e-12)
         rows["crossing"].append(picked["o"])
     result = Characterisation()
-    for name in ("lead", "t_d", "delta", "slope"):
+    for name in ("advance", "t_d", "delta", "slope"):
         setattr(result, name, np.array(rows[name]).reshape(-1, 2))
     result.crossing = rows["crossing"]
     return result
 
 
-def characterise(setting, where_list, t_d, delta, lead, targets, tag, at_once=1):
-    """Runs one fixture for each distinct surroundings at the leads aimed at; returns
+def characterise(setting, where_list, t_d, delta, advance, targets, tag, at_once=1):
+    """Runs one fixture for each distinct surroundings at the advances aimed at; returns
     {surroundings: Characterisation}."""
     decks, primaries = [], {}
     for index, where in enumerate(where_list):
         name = f"{tag}{index}"
-        body, primary = fixture(where, t_d, delta, lead, np.asarray(targets))
+        body, primary = fixture(where, t_d, delta, advance, np.asarray(targets))
         decks.append((name, body.replace("{name}", name)))
         primaries[name] = (where, primary)
     setting.run_all(decks, at_once)

@@ -36,8 +36,8 @@ def polarity_of(edge):
 class Stages:
     """Per stage and per edge direction (rising p rail, falling p rail), in seconds.
 
-    t_dmax: cell delay with no feed-forward lead, from the tangent at the ring's lead
-    eta:    -d t_d / d lead
+    t_dmax: cell delay with no feed-forward advance, from the tangent at the ring's advance
+    eta:    -d t_d / d advance
     delta:  buffer delay"""
 
     t_dmax: np.ndarray
@@ -100,12 +100,12 @@ class SteadyState:
         previous[0] -= self.period
         return self.times - previous
 
-    def leads(self, stages):
-        """Feed-forward lead at each cell, t_{k-1} - (t_{k-4} + Delta_{k-4}); positive when it leads."""
-        lead = np.empty(STATES)
+    def advances(self, stages):
+        """Feed-forward advance at each cell, t_{k-1} - (t_{k-4} + Delta_{k-4}); positive when it is ahead."""
+        advance = np.empty(STATES)
         for edge in range(STATES):
-            lead[edge] = self._time(edge - 1) - self._time(edge - FEED_BACK) - stages.of_edge(edge - FEED_BACK)[2]
-        return lead
+            advance[edge] = self._time(edge - 1) - self._time(edge - FEED_BACK) - stages.of_edge(edge - FEED_BACK)[2]
+        return advance
 
     def _time(self, edge):
         return self.times[edge % STATES] + (edge // STATES) * self.period
@@ -141,10 +141,10 @@ def solve(stages):
     period = unknown[0]
     times = np.concatenate([[0.0], unknown[1:]])
     if not period > 0 or np.any(np.diff(times) <= 0) or times[-1] >= period:
-        raise ModelError("the solved edges are not in ring order; the feed-forward does not lead")
+        raise ModelError("the solved edges are not in ring order; the feed-forward is not ahead")
     boundaries = times + np.array([stages.of_edge(edge)[2] for edge in range(STATES)])
     state = SteadyState(times, boundaries, period)
-    if np.any(state.leads(stages) <= 0):
+    if np.any(state.advances(stages) <= 0):
         raise ModelError("a feed-forward input arrives after the primary input, where the linear model does not hold")
     return state
 

@@ -3,7 +3,7 @@
 * =====================================================================
 *
 * Stage i takes dcell i-1 directly and the buffer of dcell i-4 on the rail
-* that leads (same edge direction, about 1.5 t_d earlier). One crossed
+* that is ahead (same edge direction, about 1.5 t_d earlier). One crossed
 * pair closes the loop; the feed-forward pairs that span it (into stages
 * 0 to 3) are crossed too.
 *

@@ -24,7 +24,7 @@ def test_uniform_ring_lsb(eta):
     state = recurrence.solve(recurrence.Stages.uniform(T_DMAX, eta, DELTA))
     assert state.lsb == pytest.approx((T_DMAX + eta * DELTA) / (1 + 3 * eta), rel=1e-9)
     assert np.max(np.abs(state.dnl)) < 1e-9
-    assert state.leads(recurrence.Stages.uniform(T_DMAX, eta, DELTA)) == pytest.approx(
+    assert state.advances(recurrence.Stages.uniform(T_DMAX, eta, DELTA)) == pytest.approx(
         np.full(STATES, 3 * state.lsb - DELTA), rel=1e-9)
 
 
@@ -51,7 +51,7 @@ def test_one_slow_buffer_moves_the_states_as_the_reference_paper_says(stage):
     late by d widens the state that it closes by about d, slows the cell it feeds (four on)
     by eta d, and every other state shrinks by about eta d / 9 in DNL. The state after the
     slow buffer gives the d back (Eq. 2.11 counts only the wider side). The cells after the
-    slowed one take part of its delay back through their own leads, so the period grows by
+    slowed one take part of its delay back through their own advances, so the period grows by
     2 eta d / (1 + 3 eta), where Eq. 2.9, to first order, has 2 eta d."""
     eta, extra = 0.1, 3e-12
     base = recurrence.solve(recurrence.Stages.uniform(T_DMAX, eta, DELTA))
@@ -118,29 +118,29 @@ def test_lagging_feed_forward_fails():
 # characterisation fit
 # ---------------------------------------------------------------------
 def synthetic(curvature=0.0, points=9, first=0.0):
-    lead = np.linspace(first, first + 40e-12, points)
-    t_d = T_DMAX - ETA * lead + curvature * (lead - 20e-12) ** 2
+    advance = np.linspace(first, first + 40e-12, points)
+    t_d = T_DMAX - ETA * advance + curvature * (advance - 20e-12) ** 2
     found = characterise.Characterisation()
-    found.lead = np.stack([lead, lead], axis=1)
+    found.advance = np.stack([advance, advance], axis=1)
     found.t_d = np.stack([t_d, t_d + 1e-12], axis=1)
     found.delta = np.full((points, 2), DELTA)
     return found
 
 
 def test_fit_returns_the_line_it_was_given():
-    t_dmax, eta, delta, lead, zero = synthetic().fit()
+    t_dmax, eta, delta, advance, zero = synthetic().fit()
     assert eta == pytest.approx([ETA, ETA], rel=1e-6)
     assert t_dmax == pytest.approx([T_DMAX, T_DMAX + 1e-12], rel=1e-6)
     assert delta == pytest.approx([DELTA, DELTA], rel=1e-6)
-    # lead* = 3 t_d(lead*) - Delta, so lead* = (3 t_dmax - Delta) / (1 + 3 eta)
-    assert lead[0] == pytest.approx((3 * T_DMAX - DELTA) / (1 + 3 * ETA), rel=1e-6)
+    # advance* = 3 t_d(advance*) - Delta, so advance* = (3 t_dmax - Delta) / (1 + 3 eta)
+    assert advance[0] == pytest.approx((3 * T_DMAX - DELTA) / (1 + 3 * ETA), rel=1e-6)
     assert zero[0] == pytest.approx(T_DMAX, rel=1e-6)
 
 
 def test_fit_takes_the_tangent_at_the_ring_lead():
     curvature = 2e9  # per second
-    t_dmax, eta, _, lead, zero = synthetic(curvature).fit()
-    slope = -ETA + 2 * curvature * (lead[0] - 20e-12)
+    t_dmax, eta, _, advance, zero = synthetic(curvature).fit()
+    slope = -ETA + 2 * curvature * (advance[0] - 20e-12)
     assert eta[0] == pytest.approx(-slope, rel=1e-5)
     assert zero[0] > t_dmax[0]
 
@@ -151,11 +151,11 @@ def test_missing_or_garbled_characterisation_fails(damage):
     if damage == "nan":
         found.t_d[3, 1] = np.nan
     elif damage == "short":
-        found.lead, found.t_d, found.delta = found.lead[:2], found.t_d[:2], found.delta[:2]
+        found.advance, found.t_d, found.delta = found.advance[:2], found.t_d[:2], found.delta[:2]
     elif damage == "one_direction":
         found.t_d = found.t_d[:, :1]
     elif damage == "flat":
-        found.lead[:] = 10e-12
+        found.advance[:] = 10e-12
     elif damage == "negative":
         found.delta[0, 0] = -5e-12
     with pytest.raises(ModelError):
@@ -164,7 +164,7 @@ def test_missing_or_garbled_characterisation_fails(damage):
 
 def test_characterisation_outside_the_ring_lead_fails():
     found = synthetic()
-    found.lead = found.lead + 100e-12  # every point far past the ring's lead
+    found.advance = found.advance + 100e-12  # every point far past the ring's advance
     with pytest.raises(ModelError):
         found.fit()
 
@@ -312,14 +312,14 @@ def test_bench_without_signoff_setting_fails(monkeypatch):
 def test_first_pass_estimate_from_leads_anywhere():
     found = synthetic(first=-20e-12)
     found.t_d[:, 1] = found.t_d[:, 0]
-    t_d, delta, lead = found.estimate(eta=0.1)
+    t_d, delta, advance = found.estimate(eta=0.1)
     assert t_d == pytest.approx((T_DMAX + ETA * DELTA) / (1 + 3 * ETA), rel=1e-6)
     assert delta == pytest.approx(DELTA)
-    assert lead == pytest.approx(3 * t_d - DELTA, rel=1e-9)
+    assert advance == pytest.approx(3 * t_d - DELTA, rel=1e-9)
 
 
 def test_first_pass_estimate_with_few_positive_leads_takes_eta():
-    found = synthetic(first=-38e-12, points=5)  # leads -38, -28, -18, -8, 2 ps
+    found = synthetic(first=-38e-12, points=5)  # advances -38, -28, -18, -8, 2 ps
     found.t_d[:, 1] = found.t_d[:, 0]
     t_d, _, _ = found.estimate(eta=0.2)
     t_dmax = T_DMAX - ETA * 2e-12

@@ -196,8 +196,8 @@ single-shot precision and timestamp error from cell delays simulated at the same
 `dcell` and `dbuf` is characterised in a fixture that loads it as it sits in the ring: its
 primary input comes from a `dcell`, its feed-forward input from a `dbuf` behind another `dcell`,
 and every buffer drives two open latches, its tap load (two taps and their clock buffers on stage
-0) and a feed-forward input. The feed-forward lead is stepped over nine points in both edge
-directions, and the tangent of t_d against the lead at the ring's own lead gives t_dmax and eta.
+0) and a feed-forward input. The feed-forward advance is stepped over nine points in both edge
+directions, and the tangent of t_d against the advance at the ring's own advance gives t_dmax and eta.
 The edge times then follow the reference paper's recurrence (*A massively scalable
 Time-to-Digital Converter with a PLL-free calibration system in a commercial 130 nm process*,
 Section 2.1, Eq. 2.6) for nine stages and a feed-forward four stages back,
@@ -228,11 +228,11 @@ schematic cells, 2026-12-22) at the five corners: tt (1.2 V, 27 C), ss (1.08 V, 
 | model LSB, ps | 26.22 | 41.24 | 15.87 | 30.50 | 34.03 |
 | ring LSB in the same run, ps | 25.35 | 41.04 | 16.06 | 29.29 | 33.22 |
 | LSB difference (`model_lsb`), % | 3.42 | 0.49 | 1.20 | 4.13 | 2.45 |
-| t_dmax (tangent at the ring's lead), ps | 33.24 | 52.79 | 19.99 | 36.83 | 45.45 |
-| t_d at zero lead, ps | 33.56 | 52.98 | 20.03 | 36.70 | 46.01 |
+| t_dmax (tangent at the ring's advance), ps | 33.24 | 52.79 | 19.99 | 36.83 | 45.45 |
+| t_d at zero advance, ps | 33.56 | 52.98 | 20.03 | 36.70 | 46.01 |
 | eta | 0.355 | 0.369 | 0.423 | 0.304 | 0.395 |
 | Delta, ps | 58.9 | 92.4 | 37.8 | 70.7 | 73.2 |
-| feed-forward lead at the ring, ps | 19.8 | 31.3 | 9.7 | 20.8 | 28.9 |
+| feed-forward advance at the ring, ps | 19.8 | 31.3 | 9.7 | 20.8 | 28.9 |
 | model DNL, worst, LSB | 0.008 | 0.006 | 0.012 | 0.006 | 0.008 |
 | ring DNL, worst, LSB | 0.013 | 0.010 | 0.016 | 0.012 | 0.011 |
 | stage jitter (estimate), fs | 41.7 | 87.9 | 26.5 | 60.2 | 65.8 |
@@ -242,9 +242,9 @@ schematic cells, 2026-12-22) at the five corners: tt (1.2 V, 27 C), ss (1.08 V, 
 | timestamp error, worst, ring widths, LSB | 1.020 | 1.017 | 1.026 | 1.022 | 1.019 |
 | CPU time of the bench, s | 88 | 107 | 79 | 98 | 101 |
 
-The feed-forward leads by 0.6 to 0.75 t_d, not the 1.5 t_d of the design budget, because the
+The feed-forward is ahead by 0.6 to 0.75 t_d, not the 1.5 t_d of the design budget, because the
 loaded buffer's Delta is 2.2 to 2.4 t_d. The ring still runs 1.28 times faster at tt than with no
-lead. The precision is set by quantisation (at most 0.5 LSB for an interval that ends mid-state),
+advance. The precision is set by quantisation (at most 0.5 LSB for an interval that ends mid-state),
 and the estimated jitter adds little. The drawn cells are not in the converter's configuration yet (4.5). When `dcell`, `dbuf` and
 the latch and tap cells get `layout` keys, the bench characterises their extracted netlists with
 the same code. When the ring core is listed as the cell `ring` in the bench's `cell` list, the
