@@ -177,3 +177,7 @@ The third table lists each finding on the first whole-circuit cut with its fix a
 |     | mismatch samples at ff.                      |          | device on pd (latch, tap, tap load, TSPC,    | and 19 of 20 ff samples reach an operating |         |
 |     |                                              |          | enable buffer).                              | point (``docs/records``).                  |         |
 +-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+
+| W19 | REFCLK's duty cycle was unstated; at ss a    | medium   | Datasheet states a 50 % duty cycle.          | None; benches run REFCLK at 50 %.          | no      |
+|     | longer high time cut bank B's reopening and  |          |                                              |                                            |         |
+|     | a stamp came one ring period off.            |          |                                              |                                            |         |
++-----+----------------------------------------------+----------+----------------------------------------------+--------------------------------------------+---------+

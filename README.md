@@ -47,7 +47,7 @@ The table gives each row of the specification with its figure from that run.
 | coarse margin (own rows) | at least 1.5 states | 1.65 (fs, -40 C); 1.48 over the tt mismatch samples (missed, pending) | all | `ring` | schematic |
 | active power (`active_power`) | at most 7 mW | 8.06 mW (6.29 analog + 1.76 logic): missed | tt | `tdc` | schematic + Liberty |
 | power-down current (`pd_current`) | at most 2 uA | 0.547 uA (0.036 VDDA + 0.512 logic leakage) | tt | `standby` | schematic + Liberty |
-| model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | 4.13 % worst (sf), 3.42 % at tt; 0.500 LSB worst; jitter estimated from .noise | all | `model` | model from schematic cells |
+| model LSB (`model_lsb`), precision (`ssp`) | 10 %, 0.7 LSB | 4.13 % worst (sf), 3.42 % at tt; 0.500 LSB worst for one interval counted between two ring samples (datasheet, section 6); jitter estimated from .noise | all | `model` | model from schematic cells |
 | logic bench (`logic_bench`, `logic_reset`) | 0 | 0 failed checks; 0 unknowns | | `logic` (Icarus) | RTL |
 | logic flow (`flow_setup`, `flow_hold`, `flow_routed`) | slack at least 0, 0 violations | setup +0.05 ns, hold +0.05 ns, 0 DRC and antenna violations; 70,183 um2 of cells | slow and fast Liberty, 5% derate | `flow` | routed layout, stock OpenROAD flow |
 | planted faults | caught | the vote window (logic bench), the unclamped latch output (`pd_clamp`), the feed-forward from the cell's own output (`model_lsb`), the uncrossed pair (LVS, `signoff/ring_core.toml`) | | | |

@@ -27,7 +27,7 @@ The IP has the following pins.
 | `VSS` | supply | ground |
 | `EN` | input | high to run; low puts every block in power-down and resets the logic |
 | `HIT` | input | frame-delimiter edge; its rising edge is stamped |
-| `REFCLK` | input | 250 MHz reference clock |
+| `REFCLK` | input | 250 MHz reference clock, 50 % duty cycle |
 | `READY` | output | high once the first calibration frame is complete, at most 46 ns after `EN` rises |
 | `TS_VALID` | output | one-cycle pulse, exactly L = 12 `REFCLK` cycles after edge k |
 | `TS_OFFSET[13:0]` | output | t_k - t_hit in T_ref/4096, rounded, unsigned (0 to about 4100) |
@@ -48,10 +48,11 @@ the ring starts from its snapshot. The logic leaves reset after two clean refere
 Bank B closes at every reference edge, is read on the falling edge of the logic's clock and then
 reopens. A hit closes bank A. The logic picks edge k, the first bank-B sample after the hit, by the
 sign of the state differences, takes the hit to the nearer of samples k-1 and k, and divides by the
-frame count D. Bank A reopens once its sample is captured, three cycles after the hit is seen. Every
-`HIT` rising edge is counted: an edge before `READY`, in the dead time of five reference cycles after
-a stamped hit, or a second edge while armed adds one to `MISS`. A `HIT` that is already high when
-`EN` rises makes no edge and is not counted.
+frame count D. A longer `REFCLK` high time shortens bank B's reopening before the next rising edge,
+and at ss a stamp then comes out one ring period off. Bank A reopens once its sample is captured,
+three cycles after the hit is seen. Every `HIT` rising edge is counted: an edge before `READY`, in
+the dead time of five reference cycles after a stamped hit, or a second edge while armed adds one to
+`MISS`. A `HIT` that is already high when `EN` rises makes no edge and is not counted.
 
 ## 4. Characteristics
 
@@ -144,8 +145,9 @@ above 0.1 V.
 
 The model's figures at every corner are in section 6. Its LSB lies within 0.5 % (ss) to 4.1 % (sf)
 of the ring simulated in the same run, against 10 %, and its single-shot precision over 100 ns is
-0.50 LSB at every corner, against 0.7 LSB, set by quantisation; the jitter in it is an estimate from
-`.noise`. Both come from schematic cells until the drawn ring meets its LSB.
+0.50 LSB for one interval counted between two ring samples (section 6) at every corner, against
+0.7 LSB, set by quantisation; the jitter in it is an estimate from `.noise`. Both come from
+schematic cells until the drawn ring meets its LSB.
 
 ![LSB against corner](plots/lsb-corner.png)
 
@@ -211,11 +213,12 @@ and reads its LSB and state widths with the ring bench's own measurement.
 
 Jitter is an estimate. Each cell is held at the input levels it has when its output crosses, its
 integrated output noise from `.noise` is divided by its output slope, and the feed-forward keeps
-1/(1 + 3 eta) of each stage's timing error in the ring's phase. The single-shot precision is the
-rms spread of a 100 ns interval counted in ring states, from a random ring phase, with that
-jitter, taken as the worst over interval lengths stepped across one LSB. The timestamp error is
-the worst difference of two samples' quantisation errors over every hit phase and reference phase,
-from the state widths. The same reading is available for ring-bench wave files
+1/(1 + 3 eta) of each stage's timing error in the ring's phase. The single-shot precision is the rms
+spread of a 100 ns interval counted in ring states, from a random ring phase, with that jitter,
+taken as the worst over interval lengths stepped across one LSB. The difference of two stamps
+carries the quantisation of four ring samples, the hit and edge k of each, so its spread is larger.
+The timestamp error is the worst difference of two samples' quantisation errors over every hit phase
+and reference phase, from the state widths. The same reading is available for ring-bench wave files
 (`python3 -m model timestamp WAVES`), for the mismatch samples.
 
 The table gives the figures of the `model` bench (`signoff sim signoff/birch_tick.toml model --corner C`,
