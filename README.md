@@ -64,6 +64,11 @@ The main job, the whole converter at typical with each hit's stamp and error:
 
     make tdc
 
+It runs the `tdc` bench at tt, both wakes, and prints each stamp. While `active_power` is missed
+(pending) it ends with exit status 2 after printing the stamps: in a fresh clone of commit cd0a0d2
+with an empty HOME it took 6.8 minutes of wall time and gave 1.09 LSB worst error and 8.06 mW
+(2026-12-23, schematic).
+
 The tests:
 
     make test
