@@ -99,9 +99,10 @@ The table lists where each part lives.
 
 ## 4. Run times
 
-The whole `.ci/run` on a clean clone of commit dc2a252 took 32.7 minutes of wall time and 151 CPU
-minutes on this 8-core machine, with an empty HOME (2026-12-22), and ended with exit status 0
-(birch_tick SIGNOFF OPEN, ring_core SIGNOFF PASS). The 30-minute aim is missed; the 200 CPU
+The whole `.ci/run` on a clean clone of commit 1c90a5d took 30.4 minutes of wall time and 144 CPU
+minutes on this 8-core machine, with an empty HOME (2026-12-23), and ended with exit status 0
+(birch_tick SIGNOFF OPEN with the same two missed rows, 8.06 mW and 1.48 states, ring_core SIGNOFF
+PASS). The 30-minute aim is missed; the 200 CPU
 minutes that a 2-core machine needs to finish within CI's 120 minutes are met. One `tdc` run takes
 about 5 (ss) to 13 (ff) minutes with eight running at once, one `ring` run about 1.6 CPU minutes,
 one `model` run 84 to 104 CPU seconds, the logic's flow about 12 CPU minutes.
